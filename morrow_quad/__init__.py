@@ -1,0 +1,1 @@
+"""Design scripts and waveform measurements for morrow-quad."""
