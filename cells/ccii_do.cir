@@ -9,21 +9,21 @@ XM1 G Y TAIL TAIL sg13_lv_pmos w=24u l=0.5u ng=6 ; near weak inversion for gm, b
 XM2 D2 FB TAIL TAIL sg13_lv_pmos w=24u l=0.5u ng=6 ; matches XM1
 
 * cascoded pair load, first-stage output at G
-XML1 S1 D2 VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ; same density as the sinks, so G sits at their gate voltage
-XMLC1 G VBN S1 VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; cascode, its source takes the compensation current
-XML2 S2 D2 VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ; matches XML1
-XMLC2 D2 VBN S2 VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; matches XMLC1
+XML1 S1 D2 VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ; same density as the sinks, so G sits at their gate voltage
+XMLC1 G VBN S1 VSS sg13_lv_nmos w=16u l=0.5u ng=4 ; cascode, its source takes the compensation current
+XML2 S2 D2 VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ; matches XML1
+XMLC2 D2 VBN S2 VSS sg13_lv_nmos w=16u l=0.5u ng=4 ; matches XMLC1
 
 * cascode compensation
 XCC X S1 cap_cmim w=40u l=40u ; 2.4 pF to a low-impedance node, so X loses no signal current to a moving plate
 
 * X and Z sinks
-XMXN XS G VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ; same density as XML1, 40 uA
-XMXC X VBN XS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; cascode, X and Z sinks see the same drain voltage
-XMZ1N Z1S G VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ; copy of XMXN
-XMZ1C Z1 VBN Z1S VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; cascode for output resistance
-XMZ2N Z2S G VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ; copy of XMXN
-XMZ2C Z2 VBN Z2S VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; cascode for output resistance
+XMXN XS G VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ; same density as XML1, 40 uA
+XMXC X VBN XS VSS sg13_lv_nmos w=16u l=0.5u ng=4 ; cascode, X and Z sinks see the same drain voltage
+XMZ1N Z1S G VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ; copy of XMXN
+XMZ1C Z1 VBN Z1S VSS sg13_lv_nmos w=16u l=0.5u ng=4 ; cascode for output resistance
+XMZ2N Z2S G VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ; copy of XMXN
+XMZ2C Z2 VBN Z2S VSS sg13_lv_nmos w=16u l=0.5u ng=4 ; cascode for output resistance
 
 * X and Z sources
 XMXP XP VBP VDD VDD sg13_lv_pmos w=16u l=1u ng=4 ; four 10 uA units, class-A bias at twice the 20 uA peak

@@ -9,23 +9,23 @@ XM1 G VCM TAIL TAIL sg13_lv_pmos w=24u l=0.5u ng=6 ; as in ccii_do
 XM2 D2 FB TAIL TAIL sg13_lv_pmos w=24u l=0.5u ng=6 ; matches XM1
 
 * cascoded pair load, first-stage output at G
-XML1 S1 D2 VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ; same density as the sinks
-XMLC1 G VBN S1 VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; cascode, takes the compensation current
-XML2 S2 D2 VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ; matches XML1
-XMLC2 D2 VBN S2 VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; matches XMLC1
+XML1 S1 D2 VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ; same density as the sinks
+XMLC1 G VBN S1 VSS sg13_lv_nmos w=16u l=0.5u ng=4 ; cascode, takes the compensation current
+XML2 S2 D2 VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ; matches XML1
+XMLC2 D2 VBN S2 VSS sg13_lv_nmos w=16u l=0.5u ng=4 ; matches XMLC1
 
 * cascode compensation
 XCC S S1 cap_cmim w=40u l=40u ; 2.4 pF puts the crossover near 40 MHz, as in ccii_do
 
 * S sink and its DC bias
-XMSN SS G VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ; 40 uA sink
-XMSC S VBN SS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; cascode
+XMSN SS G VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ; 40 uA sink
+XMSC S VBN SS VSS sg13_lv_nmos w=16u l=0.5u ng=4 ; cascode
 XMSP SP VBP VDD VDD sg13_lv_pmos w=16u l=1u ng=4 ; 40 uA bias, so the sink never starves
 XMSPC S VBPC SP VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; cascode
 
 * IOUT copy
-XMON OS G VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ; copy of XMSN
-XMOC IOUT VBN OS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; cascode for output resistance
+XMON OS G VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ; copy of XMSN
+XMOC IOUT VBN OS VSS sg13_lv_nmos w=16u l=0.5u ng=4 ; cascode for output resistance
 XMOP OP VBP VDD VDD sg13_lv_pmos w=16u l=1u ng=4 ; matches XMSP, cancels the DC bias at IOUT
 XMOPC IOUT VBPC OP VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; cascode for output resistance
 

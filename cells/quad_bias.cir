@@ -19,7 +19,7 @@ XMP2 VBPC VBPC VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ; weak diode, leaves the PMOS
 
 * NMOS cascode line VBN
 XMP3 VBN VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ; one unit
-XMN3 VBN VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ; weak diode, leaves the sinks 0.17 V
+XMN3 VBN VBN VSS VSS sg13_lv_nmos w=1u l=1.5u ng=1 ; weak diode, splits the node A headroom between sink and cascode for the least distortion
 
 * VCM reference, 10 uA through 40 kOhm
 XMP4 VB1 VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ; one unit

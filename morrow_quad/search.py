@@ -16,13 +16,17 @@ FREQUENCY = 5e6
 TARGET_DEG = -90.0
 BITS = 5
 CODES = range(2**BITS)
-OPTIONS = ".option method=gear reltol=1e-4"
+# The macro's operating point takes about 800 iterations through gmin stepping and about 100
+# through source stepping alone, to the same solution, so only source stepping is used. A point
+# that still fails ends in ngspice's transient fallback, which the log check refuses.
+OPTIONS = ".option method=gear reltol=1e-4 noopiter gminsteps=0"
 OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 # confirming transients
 CONFIRM_STOP = 1.5e-6
 CONFIRM_PERIODS = 5
-TIMESTEP = "0.5n"
+# A 1 ns step puts the phase within 0.02 degree of a run with 0.1 ns steps.
+TIMESTEP = "1n"
 
 # A log line with any of these makes the run worthless. "Transient op" is how ngspice
 # reports an operating point that only converged by its transient fallback.

@@ -30,13 +30,18 @@ ILOOPMIRROR VSS S 0 AC 0
 .ends morrow_quad
 
 .include tb/surroundings.spice
+.param code=16
+
 VPD pd_drive 0 0
 
-* Each probe is a series source from the driven side (the one named below) to the gate side,
-* with a current source into the driven side. With vp and ip taken there (ip flowing into the
-* series source), the formula gives the return ratio whose phase starts near 0 for negative feedback.
+* Each probe is a 0 V source from the driven node to the gate that closes the loop, with a current
+* source into the driven node. vp is taken at the driven node and ip is the current through the
+* series source. With these signs the formula gives a return ratio whose phase starts near 0 deg for
+* negative feedback, as tests/cases/loopgain_check.sp confirms on a loop with a known margin.
 .control
 alter iexc acmag = 0
+
+* loops and the driven node of each break
 set loops = ( x1 x2 vcm mirror )
 set nodes = ( iin xdut.x2 xdut.vcm xdut.s )
 let index = 1
@@ -63,20 +68,23 @@ foreach loop $loops
   let ip2 = i(v.xdut.vloop$loop)
 
   * return ratio and unity-gain crossings
-  let gain = -1/(1 - 1/(2*(ip1*vp2 - vp1*ip2) + vp1 + ip2))
-  let gain_mag = mag(gain)
-  let gain_phase = cph(gain)*180/pi
-  let above = gain_mag ge 1
+  let loop_gain = -1/(1 - 1/(2*(ip1*vp2 - vp1*ip2) + vp1 + ip2))
+  let loop_gain_mag = mag(loop_gain)
+  let loop_gain_phase = cph(loop_gain)*180/pi
+  let above = loop_gain_mag ge 1
   let last = length(above) - 1
   let crossings = mean(abs(above[1,last] - above[0,last-1]))*last
   echo -n $loop
   echo "_crossings = $&crossings"
 
-  * A loop that never reaches unity gets no margin. With more than one crossing the last one is reported.
+  * A loop that never reaches unity gets no margin, and with more than one crossing the last one is
+  * reported. A resonance in the return ratio can carry the unwrapped phase up instead of down, so the
+  * margin is wrapped into -180 to 180 deg (a raw 295 deg reads as -65 deg).
   if crossings > 0
-    meas ac crossover when gain_mag=1 cross=last
-    meas ac crossover_phase find gain_phase at=crossover
+    meas ac crossover when loop_gain_mag=1 cross=last
+    meas ac crossover_phase find loop_gain_phase at=crossover
     let margin = 180 + crossover_phase
+    let margin = margin - 360*floor((margin + 180)/360)
     let crossover_mhz = crossover/1e6
     echo -n $loop
     echo "_margin_deg = $&margin"
