@@ -33,3 +33,26 @@ $(BUILD)/%.spice: $(SCHEMATIC_DIR)/%.sch xschem/xschemrc | $(BUILD) $(HOME)/.xsc
 
 $(BUILD) $(HOME)/.xschem:
 	mkdir -p $@
+
+# Design checks and sign-off
+.PHONY: function test signoff check devices
+
+function: netlist
+	signoff sim signoff/morrow_quad.toml function --corner tt
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+devices:
+	bash tb/devices.sh
+
+# Every configuration in signoff/ but the included limits files, whole
+signoff: netlist
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log; \
+	  tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' \
+	    || { echo "$$config: not signed off"; exit 1; }; \
+	done
+
+check: test signoff

@@ -26,7 +26,7 @@ def whole_periods(start, end):
 def transient(setup, name, code, stop, circuit):
     control = ["set wr_singlescale", "set wr_vecnames", "save i(viin) i(viout)", *alter_code(code, setup.vdd),
                f"tran {TIMESTEP} {stop:g} 0 {TIMESTEP}", f"wrdata {name}.txt i(viin) i(viout)"]
-    simulate(setup, name, deck(setup, f"morrow_quad {name} bench at code {code}", circuit, control))
+    simulate(setup, name, deck(setup, f"morrow_quad {name} bench at code {code}", circuit, control), [f"{name}.txt"])
     data = measure.read_wrdata(setup.folder / f"{name}.txt", ["i(viin)", "i(viout)"])
     if abs(data["time"][-1] - stop) > 1e-3 * PERIOD:
         raise SimulationError(f"{name} stopped at {data['time'][-1]:g} s, not {stop:g} s")
@@ -53,7 +53,7 @@ def gain(setup):
     code = search(setup).code
     control = ["set wr_singlescale", "set wr_vecnames", "save i(viin) i(viout)", *alter_code(code, setup.vdd),
                "ac dec 40 0.5meg 20meg", "let gain = mag(i(viout)/i(viin))", "wrdata gain.txt gain"]
-    simulate(setup, "gain", deck(setup, f"morrow_quad gain bench at code {code}", AWAKE, control))
+    simulate(setup, "gain", deck(setup, f"morrow_quad gain bench at code {code}", AWAKE, control), ["gain.txt"])
     table = read_table(setup.folder / "gain.txt", ["frequency", "gain"])
     if not (math.isclose(table["frequency"][0], 0.5e6) and math.isclose(table["frequency"][-1], 20e6)):
         raise measure.MeasurementError("the gain sweep does not run from 0.5 to 20 MHz")
@@ -107,7 +107,7 @@ def tempco(setup):
     code = search(setup, temperature=27).code
     temperatures = (-40, 27, 85)
 
-    # Each analysis takes the temperature from option temp, exactly as a .temp line would give it.
+    # option temp changes the temperature of the analyses that follow, as .temp does.
     control = ["set wr_singlescale", "set wr_vecnames", "save i(viin) i(viout)", *alter_code(code, setup.vdd),
                f"let phases = vector({len(temperatures)})"]
     for index, temperature in enumerate(temperatures):
@@ -116,7 +116,7 @@ def tempco(setup):
     control += ["setplot new", f"let temperature = vector({len(temperatures)})"]
     control += [f"let temperature[{index}] = {temperature}" for index, temperature in enumerate(temperatures)]
     control += ["let phase = const.phases", "setscale temperature", "wrdata tempco.txt phase"]
-    simulate(setup, "tempco", deck(setup, f"morrow_quad tempco bench at code {code}", AWAKE, control))
+    simulate(setup, "tempco", deck(setup, f"morrow_quad tempco bench at code {code}", AWAKE, control), ["tempco.txt"])
 
     table = read_table(setup.folder / "tempco.txt", ["temperature", "phase"])
     if [round(value) for value in table["temperature"]] != list(temperatures):

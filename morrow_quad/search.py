@@ -16,10 +16,14 @@ FREQUENCY = 5e6
 TARGET_DEG = -90.0
 BITS = 5
 CODES = range(2**BITS)
-# The macro's operating point takes about 800 iterations through gmin stepping and about 100
-# through source stepping alone, to the same solution, so only source stepping is used. A point
-# that still fails ends in ngspice's transient fallback, which the log check refuses.
+# Only source stepping is used for the operating point. On the macro it reaches the same solution
+# as gmin stepping in about a tenth of the iterations, at every code. A point that still fails
+# ends in ngspice's transient fallback, which the log check refuses.
 OPTIONS = ".option method=gear reltol=1e-4 noopiter gminsteps=0"
+
+# Source stepping alone finds the operating point about ten times faster than gmin stepping,
+# but fails on a few mismatch samples. Such a run is repeated once with ngspice's full aids.
+FALLBACK_OPTIONS = ".option method=gear reltol=1e-4"
 OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 # confirming transients
@@ -44,7 +48,6 @@ class Setup:
     header: Path
     netlist: Path
     vdd: float
-    corner: str
 
     @classmethod
     def from_environment(cls, environment=None):
@@ -54,12 +57,11 @@ class Setup:
             header = Path(environment["SIGNOFF_HEADER"])
             netlist = Path(environment["SIGNOFF_NETLIST"])
             vdd = float(environment["SIGNOFF_VDD"])
-            corner = environment.get("SIGNOFF_CORNER", "")
         except KeyError as error:
             raise SimulationError(f"{error.args[0]} is not set: run the bench through signoff") from None
         except ValueError:
             raise SimulationError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']!r}") from None
-        return cls(folder.resolve(), header.resolve(), netlist.resolve(), vdd, corner)
+        return cls(folder.resolve(), header.resolve(), netlist.resolve(), vdd)
 
 
 @dataclass(frozen=True)
@@ -76,7 +78,7 @@ class SearchResult:
         if sorted(ac_phases) != list(CODES):
             raise measure.MeasurementError(f"AC phases for codes {sorted(ac_phases)}, not 0 to {CODES[-1]}")
         code = measure.nearest_code(confirm_phases, TARGET_DEG)
-        steps = [abs(wrap_deg(ac_phases[code + 1] - ac_phases[code])) for code in CODES[:-1]]
+        steps = [abs(wrap_deg(ac_phases[low + 1] - ac_phases[low])) for low in CODES[:-1]]
         return cls(dict(ac_phases), dict(confirm_phases), code, max(steps), min(code, CODES[-1] - code),
                    confirm_phases[code])
 
@@ -109,15 +111,18 @@ def deck(setup, title, circuit, control):
 
 def spiceinit():
     folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    return "\n".join(["set num_threads=1", "set norefvalue", *(f"osdi {folder / name}.osdi" for name in OSDI_MODELS)]) + "\n"
+    lines = ["set num_threads=1", "set norefvalue", *(f"osdi {folder / name}.osdi" for name in OSDI_MODELS)]
+    return "\n".join(lines) + "\n"
 
 
 def log_problems(text):
     return [line.strip() for line in text.splitlines() if any(word in line.lower() for word in LOG_PROBLEMS)]
 
 
-def simulate(setup, name, text):
+def simulate(setup, name, text, outputs=()):
     setup.folder.mkdir(parents=True, exist_ok=True)
+    for output in outputs:
+        (setup.folder / output).unlink(missing_ok=True)
     (setup.folder / ".spiceinit").write_text(spiceinit())
     deck_path = setup.folder / f"{name}.sp"
     log_path = setup.folder / f"{name}.log"
@@ -131,6 +136,8 @@ def simulate(setup, name, text):
                               stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
 
     problems = log_problems(log_path.read_text(errors="replace"))
+    if problems and OPTIONS in text and all("transient op" in problem.lower() for problem in problems):
+        return simulate(setup, name, text.replace(OPTIONS, FALLBACK_OPTIONS), outputs)
     if done.returncode or problems:
         reason = problems[0] if problems else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed in {name}: {reason} (see {log_path})")
@@ -217,7 +224,7 @@ def search(setup, temperature=None):
     table = read_table(setup.folder / "ac_phases.txt", ["code", "phase"])
     ac_phases = {round(code): phase for code, phase in zip(table["code"], table["phase"])}
 
-    # ngspice picked the codes itself, so its files must be exactly the ones expected here
+    # The codes that ngspice confirmed must be the ones that the AC table gives.
     expected = neighbours(measure.nearest_code(ac_phases, TARGET_DEG))
     found = tuple(sorted(int(path.stem.split("_")[1]) for path in setup.folder.glob("confirm_*.txt")))
     if found != expected:

@@ -7,7 +7,7 @@ from morrow_quad.search import SearchResult, Setup
 
 
 def make_setup(folder="/tmp/run"):
-    return Setup(Path(folder), Path("/tmp/run/header.spice"), Path("/tmp/run/cells.spice"), 1.2, "tt")
+    return Setup(Path(folder), Path("/tmp/run/header.spice"), Path("/tmp/run/cells.spice"), 1.2)
 
 
 def linear_phases(slope=-1.3, at_zero=-70.0):

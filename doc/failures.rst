@@ -1,0 +1,83 @@
+Design failures
+===============
+
+Each entry is a failure met while designing morrow-quad, with its cause and the fix now in the
+sources. Figures are from the schematic at the typical corner unless stated.
+
+Thresholds lower than the plan assumed
+--------------------------------------
+
+The plan assumed an LV threshold near 0.45 V at tt and 0.55 V at ss and -40 C, with about 0.05 V of
+body effect at 0.4 V. The device deck (``make devices``, tb/devices.sp) gives the kit's own model
+threshold:
+
+===================  ==========  ==========  ==========  ==========
+device, L            tt, 0 V     tt, 0.4 V   ss, 0 V     ss, 0.4 V
+===================  ==========  ==========  ==========  ==========
+sg13_lv_nmos, 0.13u  0.418       0.454       0.486       0.520
+sg13_lv_nmos, 1u     0.220       0.261       0.305       0.345
+sg13_lv_pmos, 0.13u  0.412       0.465       0.519       0.571
+sg13_lv_pmos, 1u     0.354       0.416       0.428       0.488
+===================  ==========  ==========  ==========  ==========
+
+The columns give the source-bulk bias. Long devices sit far below the plan's figure because of the
+kit's reverse short-channel effect, and the body effect is 0.04 V (NMOS) and 0.06 V (PMOS). We kept
+the PMOS input pair and VCM near 0.40 V. The transmission gates still have about 0.15 V of overdrive
+at the slow corner, so the switch-node budget of the plan holds with room. The pair's bulk is tied
+to its tail, which keeps the tail device in saturation at 1.08 V.
+
+Single-stage conveyor with a large X resistance
+-----------------------------------------------
+
+The first ccii_do mirrored the Y-side pair current straight into the X and Z sinks. Its X resistance
+is two over the pair's gm, 6.1 kOhm, as large as R itself, and the X swing through the finite output
+resistance left a 2.5 % copy error at DC. A current-mirror follower cannot do better than
+(gm/Id) times the sink current over two. ccii_do became a two-stage follower, so X sits at about
+40 Ohm at DC.
+
+Miller capacitor at X steals signal current
+-------------------------------------------
+
+With a Miller capacitor from X to the first-stage output, the current through the capacitor leaves
+X but never reaches the Z copies. The Z to X current ratio peaked at up to 28 near 90 MHz and was
+1.13 at 20 MHz for every size tried, with or without a nulling resistor. The capacitor now returns
+to the source of the first-stage load cascode, a low-impedance node that hardly moves (cascode
+compensation), so X only sees it as load. The ratio is 1.004 at 5 MHz and 1.04 at 20 MHz.
+
+Macro oscillating at 108 MHz
+----------------------------
+
+The first whole macro oscillated from a quiet start, with S swinging 0.6 V. Three causes were
+found by opening one loop at a time:
+
+* out_mirror had a 0.6 pF compensation capacitor, so its loop crossed over near 260 MHz with a
+  negative margin. It now has the 2.4 pF of ccii_do.
+* The flipped-voltage follower had both of its nodes at high impedance and a margin near zero. A
+  1.35 pF Miller capacitor with a 4.2 kOhm nulling resistor across the shunt device, and 30 uA in
+  that device, give it 88 degrees.
+* With every loop stable on its own, the macro still oscillated through the shared NMOS cascode
+  line VBN. The load cascodes carry the compensation current, and their gates couple it into VBN,
+  which fed back into every other block. VBN, VBP and VBPC now have 2 pF of decoupling each.
+
+Bias lines out of range
+-----------------------
+
+The first weak diodes for the cascode lines were far too weak: VBPC came out at 0.05 V and VBN at
+0.82 V, which put the NMOS cascodes in the triode region. The diodes were resized (VBPC leaves the
+PMOS sources 0.25 V, VBN is set as below).
+
+Distortion from the node A cascode
+----------------------------------
+
+THD at 20 uA was -42.5 dBc, mostly the second harmonic. Node A swings about 90 mV around VCM, and
+with VBN at 0.59 V both the Z12 sink and its cascode sat at the edge of saturation at one peak of
+the swing. Moving VBN by 70 mV either way made it worse, so the headroom was the limit, not the
+split. The NMOS sinks, loads and cascodes were widened from 8 um to 16 um, which lowers their
+saturation voltage, and VBN was set for the least distortion. THD is now -50 dBc at tt. The optimum
+is narrow, so the corners must be watched (see signoff/pending).
+
+Slow supply deck
+----------------
+
+The supply deck first forced a 1 ns maximum step and took 35 s. The excitation's sine already
+limits the step, so the deck now lets ngspice choose it and takes 3 s for the same mean current.
