@@ -74,10 +74,60 @@ with VBN at 0.59 V both the Z12 sink and its cascode sat at the edge of saturati
 the swing. Moving VBN by 70 mV either way made it worse, so the headroom was the limit, not the
 split. The NMOS sinks, loads and cascodes were widened from 8 um to 16 um, which lowers their
 saturation voltage, and VBN was set for the least distortion. THD is now -50 dBc at tt. The optimum
-is narrow, so the corners must be watched (see signoff/pending).
+is narrow, and at the fast corner (-29.9 dBc) the same cascode runs out of room again.
 
 Slow supply deck
 ----------------
 
 The supply deck first forced a 1 ns maximum step and took 35 s. The excitation's sine already
 limits the step, so the deck now lets ngspice choose it and takes 3 s for the same mean current.
+
+Fast corner: gain at 20 MHz, THD and trim range
+-----------------------------------------------
+
+At the fast corner three rows are missed on the schematic: gain_high (1.266), thd (-29.9 dBc) and
+trim_margin (code 31). gain_high is also close at tt (1.119 against 1.12).
+
+The gain rises towards 20 MHz because each two-stage loop returns its compensation current into
+the source of the load cascode, and that node is not a perfect ground. At 20 MHz the Z11 copy of
+Iin is 1.040 times Iin and the output mirror passes 1.045 times what reaches S, at tt with code 15 and the gates
+near 5 % (an AC run with 0 V sources in the Z outputs).
+The error grows with the compensation capacitor and falls with the load cascode's gm.
+
+Three variants were simulated with the trim, thd, gain and stability benches at all three corners.
+None is better overall than the cells now in the sources, which are the first variant's starting
+point. Each is recorded here as an attempt on these rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Codes (slow, tt, fast)
+     - THD, dBc (tt, fast)
+     - gain_max (tt, fast)
+     - x1 margin, deg (fast)
+   * - sources now: VBN from a weak diode, gates near 10 %
+     - 3, 14, 31
+     - -50.3, -29.9
+     - 1.119, 1.266
+     - 58
+   * - VBN from a replica cascode on 15 kOhm, load cascodes 4 um, gates near 5 %
+     - 5, 13, 23
+     - -46.9, -42.4
+     - 1.132, 1.210
+     - 32
+   * - the same with 60 um compensation capacitors
+     - not run
+     - not run
+     - 1.173, 1.333
+     - 61
+   * - VBN replica with 16 um load cascodes, gates near 5 %
+     - 5, 14, 26
+     - -45.8, -35.9
+     - 1.139, 1.188
+     - 69
+
+The gates near 5 % also add junction capacitance at the X2 end, which alone raised gain_max at tt
+from 1.119 to 1.129. With those gates, a smaller output mirror capacitor (1.2 pF) lowers gain_max at tt to 1.111
+but leaves the mirror loop 34 degrees of margin at fast. The fast corner also shows about 6 degrees
+more lead at 5 MHz than its 19 % lower RC explains, which is not understood yet.
