@@ -76,7 +76,11 @@ at tt but not everywhere says so.
      - corrupts phase_mismatch and trim_step_mismatch
      - The search steps the code with ``alter`` on the TRIM sources and never resets, so one
        sample is one set of devices from the first AC point to the last transient.
-     - trim at 10 fixed seeds: phase -90.55 to -89.48 degrees, steps up to 1.60 degrees.
+     - An ngspice run of the macro with the header of tt mismatch sample 3 gave -91.8428 degrees
+       at code 16 before a reset, after a reset, and after alterparam with a reset, because the
+       header's fixed seed makes the kit draw the same devices again. So the case does not hold
+       as stated here, and the search keeps to ``alter`` anyway. trim at 10 fixed seeds: phase
+       -90.55 to -89.48 degrees, steps up to 1.60 degrees.
    * - C2
      - The loop that holds S at VCM has no break port and no stability check.
      - hides an unstable fourth loop

@@ -13,7 +13,9 @@ second-generation current conveyors, a resistor and a grounded capacitor):
 
 At 5 MHz the section sits at its pole, where the phase is exactly -90 degrees, so the whole job is
 to hold RC at 31.8 ns. A 5-bit trim of R (0.7 R at code 0 to 1.4 R at code 31) does that, and the
-code is chosen for each part.
+code is chosen for each part. The resistor units give exactly 0.7 R at code 0 and 1.4 R at code 31.
+The on gates add about 10 % of each shorted segment at tt, so the real span is narrower, most of
+all at the slow corner.
 
 ```
                  ccii_do 1                                    ccii_do 2
@@ -35,7 +37,7 @@ code is chosen for each part.
 | cell | what it does | source |
 | --- | --- | --- |
 | ccii_do | two-stage follower from Y to X (PMOS pair, cascode compensation) with cascoded X and Z branches at 40 uA | cells/ccii_do.cir |
-| trim_bank | fixed 0.7 R at node A, five binary segments at the X2 end, each shorted by a gate scaled with its weight | cells/trim_bank.py |
+| trim_bank | fixed 0.7 R at node A, five binary segments at the X2 end, each shorted by a gate scaled with its weight | cells/trim_bank.py (types out cells/trim_bank.cir) |
 | quad_cap | C, four 1.27 pF MIM units | cells/quad_cap.cir |
 | quad_bias | reference mirror, bias lines with decoupling, VCM near 0.40 V, power-down clamps and the switch that opens IREF | cells/quad_bias.cir |
 | out_mirror | holds S at VCM and copies the net current at S to IOUT | cells/out_mirror.cir |
