@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second reading of the plan and the
-specification added three cases (C1 to C3). Each line gives the failing case, its severity, the fix
+Findings R1 to R8 come from reading the plan and recomputing its budgets before any circuit
+existed, and a second reading of the plan and the specification added three cases (C1 to C3). Each line gives the failing case, its severity, the fix
 and the run that covers it now. Status figures are from the schematic, from
 ``signoff run signoff/morrow_quad.toml``. Corners and mismatch are still open, so a row that holds
 at tt but not everywhere says so.

@@ -90,13 +90,14 @@ trim_margin (code 31). gain_high is also close at tt (1.119 against 1.12).
 
 The gain rises towards 20 MHz because each two-stage loop returns its compensation current into
 the source of the load cascode, and that node is not a perfect ground. At 20 MHz the Z11 copy of
-Iin is 1.040 times Iin and the output mirror passes 1.045 times what reaches S, at tt with code 15 and the gates
-near 5 % (an AC run with 0 V sources in the Z outputs).
-The error grows with the compensation capacitor and falls with the load cascode's gm.
+Iin is 1.040 times Iin and the output mirror passes 1.045 times what reaches S (tt, code 15, gates
+near 5 %, from an AC run with 0 V sources in the Z outputs). The error grows with the compensation
+capacitor and falls with the load cascode's gm.
 
-Three variants were simulated with the trim, thd, gain and stability benches at all three corners.
-None is better overall than the cells now in the sources, which are the first variant's starting
-point. Each is recorded here as an attempt on these rows.
+Three variants of the cells now in the sources were simulated with the trim, thd, gain and
+stability benches at all three corners (the third without trim and thd). Each is recorded here as
+an attempt on these rows. None meets all of them, and each loses gain_high at tt, so the sources
+keep the first row of the table.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +129,6 @@ point. Each is recorded here as an attempt on these rows.
      - 69
 
 The gates near 5 % also add junction capacitance at the X2 end, which alone raised gain_max at tt
-from 1.119 to 1.129. With those gates, a smaller output mirror capacitor (1.2 pF) lowers gain_max at tt to 1.111
-but leaves the mirror loop 34 degrees of margin at fast. The fast corner also shows about 6 degrees
+from 1.119 to 1.129. With those gates, a smaller output mirror capacitor (1.2 pF) lowers gain_max
+at tt to 1.111 but leaves the mirror loop 34 degrees of margin at fast. The fast corner also shows about 6 degrees
 more lead at 5 MHz than its 19 % lower RC explains, which is not understood yet.

@@ -17,12 +17,10 @@ TARGET_DEG = -90.0
 BITS = 5
 CODES = range(2**BITS)
 # Only source stepping is used for the operating point. On the macro it reaches the same solution
-# as gmin stepping in about a tenth of the iterations, at every code. A point that still fails
-# ends in ngspice's transient fallback, which the log check refuses.
+# as gmin stepping in about a tenth of the iterations, but a few mismatch samples fall through to
+# ngspice's transient fallback. Such a run is repeated once with ngspice's full aids, and a second
+# fallback is refused by the log check.
 OPTIONS = ".option method=gear reltol=1e-4 noopiter gminsteps=0"
-
-# Source stepping alone finds the operating point about ten times faster than gmin stepping,
-# but fails on a few mismatch samples. Such a run is repeated once with ngspice's full aids.
 FALLBACK_OPTIONS = ".option method=gear reltol=1e-4"
 OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
@@ -175,8 +173,8 @@ def search_control(vdd, temperature=None):
     lines += ["save i(viin) i(viout)", f"let acphases = vector({len(CODES)})", ""]
 
     # AC phase at every code
-    # Codes are changed with alter alone. A reset or alterparam reads the netlist
-    # again and can draw new mismatch, and every code must see the same devices.
+    # Codes are changed with alter alone, which needs no reset, so the netlist is read once and
+    # every code and every confirming transient sees the same mismatch sample.
     for code in CODES:
         lines += alter_code(code, vdd)
         lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
