@@ -2,7 +2,11 @@ Design failures
 ===============
 
 Each entry is a failure met while designing morrow-quad, with its cause and the fix now in the
-sources. Figures are from the schematic at the typical corner unless stated.
+sources. Every figure is from the schematic, at the typical corner unless stated. The early ones
+come from ngspice runs of the cells by hand while designing, whose decks were not kept; the
+corner table comes from ``signoff sim signoff/morrow_quad.toml BENCH --corner CORNER`` on each
+variant, and the figures of the cells now in the sources from ``signoff run
+signoff/morrow_quad.toml``.
 
 Thresholds lower than the plan assumed
 --------------------------------------
