@@ -23,8 +23,13 @@ def whole_periods(start, end):
     return math.floor((end - start) / PERIOD + 1e-6)
 
 
+def prelude(code, vdd):
+    """Control lines every bench run starts with: wrdata layout, saved currents and the trim code."""
+    return ["set wr_singlescale", "set wr_vecnames", "save i(viin) i(viout)", *alter_code(code, vdd)]
+
+
 def transient(setup, name, code, stop, circuit):
-    control = ["set wr_singlescale", "set wr_vecnames", "save i(viin) i(viout)", *alter_code(code, setup.vdd),
+    control = [*prelude(code, setup.vdd),
                f"tran {TIMESTEP} {stop:g} 0 {TIMESTEP}", f"wrdata {name}.txt i(viin) i(viout)"]
     simulate(setup, name, deck(setup, f"morrow_quad {name} bench at code {code}", circuit, control), [f"{name}.txt"])
     data = measure.read_wrdata(setup.folder / f"{name}.txt", ["i(viin)", "i(viout)"])
@@ -51,7 +56,7 @@ def function(setup):
 
 def gain(setup):
     code = search(setup).code
-    control = ["set wr_singlescale", "set wr_vecnames", "save i(viin) i(viout)", *alter_code(code, setup.vdd),
+    control = [*prelude(code, setup.vdd),
                "ac dec 40 0.5meg 20meg", "let gain = mag(i(viout)/i(viin))", "wrdata gain.txt gain"]
     simulate(setup, "gain", deck(setup, f"morrow_quad gain bench at code {code}", AWAKE, control), ["gain.txt"])
     table = read_table(setup.folder / "gain.txt", ["frequency", "gain"])
@@ -108,7 +113,7 @@ def tempco(setup):
     temperatures = (-40, 27, 85)
 
     # option temp changes the temperature of the analyses that follow, as .temp does.
-    control = ["set wr_singlescale", "set wr_vecnames", "save i(viin) i(viout)", *alter_code(code, setup.vdd),
+    control = [*prelude(code, setup.vdd),
                f"let phases = vector({len(temperatures)})"]
     for index, temperature in enumerate(temperatures):
         control += [f"option temp={temperature}", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
