@@ -10,16 +10,13 @@ XSCHEMRC := $(abspath xschem/xschemrc)
 SCHEMATICS := $(wildcard $(SCHEMATIC_DIR)/*.sch)
 NETLISTS := $(patsubst $(SCHEMATIC_DIR)/%.sch,$(BUILD)/%.spice,$(SCHEMATICS))
 
-.PHONY: netlist schematics
+.PHONY: netlist
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
 
 # One xschem at a time, because every run shares the state folder in HOME.
 .NOTPARALLEL: netlist
-
-schematics:
-	$(PYTHON) xschem/generate.py -o $(SCHEMATIC_DIR)
 
 # xschem can exit 0 with a symbol missing, so check what it wrote.
 $(BUILD)/%.spice: $(SCHEMATIC_DIR)/%.sch xschem/xschemrc | $(BUILD) $(HOME)/.xschem
