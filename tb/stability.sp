@@ -5,12 +5,12 @@
 .subckt morrow_quad VDD VSS IREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IIN IOUT
 
 * bias and VCM, probe between VCM and VCMFB
-XBIAS IREF PD VBN VBP VBPC VCM VCMFB VDD VSS quad_bias
+XBIAS IREF PD VBN VBP VBPC VBPL VCM VCMFB VDD VSS quad_bias
 VLOOPVCM VCM VCMFB 0 AC 0
 ILOOPVCM VSS VCM 0 AC 0
 
 * first conveyor, probe between X1 and FB
-XCCII1 VCM IIN FB1 S A VBN VBP VBPC VDD VSS ccii_do
+XCCII1 VCM IIN FB1 S A VBN VBP VBPC VBPL VDD VSS ccii_do
 VLOOPX1 IIN FB1 0 AC 0
 ILOOPX1 VSS IIN 0 AC 0
 
@@ -19,12 +19,12 @@ XTRIM A X2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS trim_bank
 XCAP A VSS quad_cap
 
 * second conveyor, probe between X2 and FB
-XCCII2 VCM X2 FB2 S S VBN VBP VBPC VDD VSS ccii_do
+XCCII2 VCM X2 FB2 S S VBN VBP VBPC VBPL VDD VSS ccii_do
 VLOOPX2 X2 FB2 0 AC 0
 ILOOPX2 VSS X2 0 AC 0
 
 * output mirror, probe between S and FB
-XOUT S IOUT VCM FBS VBN VBP VBPC VDD VSS out_mirror
+XOUT S IOUT VCM FBS VBN VBP VBPC VBPL VDD VSS out_mirror
 VLOOPMIRROR S FBS 0 AC 0
 ILOOPMIRROR VSS S 0 AC 0
 .ends morrow_quad

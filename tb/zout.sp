@@ -13,14 +13,14 @@ XMREFO iref refdiode vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 * bias with PD low
 VPD pd_drive 0 0
 RPD pd_drive pd 500
-XBIAS iref pd vbn vbp vbpc vcm vcm vdd vss quad_bias
+XBIAS iref pd vbn vbp vbpc vbpl vcm vcm vdd vss quad_bias
 
 * conveyor, X joined to FB and fed by the excitation with its AC off
 IEXC 0 exc 0
 REXC exc 0 1meg
 CEXC exc 0 1p
 VIIN exc x 0
-XCCII vcm x x s a vbn vbp vbpc vdd vss ccii_do
+XCCII vcm x x s a vbn vbp vbpc vbpl vdd vss ccii_do
 
 * Z1 (S in the macro) and Z2 (node A) held by sources, set to the VCM of the first operating point
 VS s 0 0.41

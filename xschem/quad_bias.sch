@@ -6,7 +6,7 @@ S {}
 E {}
 T {quad_bias: reference mirror, bias lines and VCM follower} 0 -200 0 0 0.6 0.6 {}
 T {power-down and reference} 40 -70 0 0 0.35 0.35 {}
-T {bias lines} 840 -70 0 0 0.35 0.35 {}
+T {bias lines} 660 -70 0 0 0.35 0.35 {}
 T {VCM reference and follower} 2910 -70 0 0 0.35 0.35 {}
 T {static inverter} 170 116 0 0 0.2 0.2 {layer=8}
 T {static inverter} 170 736 0 0 0.2 0.2 {layer=8}
@@ -20,12 +20,14 @@ the mirrors} 730 736 0 0 0.2 0.2 {layer=8}
 T {40 um route
 to five gates} 875 742 0 0 0.2 0.2 {layer=8}
 T {clamps VBPC
-to VDD} 870 116 0 0 0.2 0.2 {layer=8}
-T {weak diode, 0.25 V
-across the sources} 1040 116 0 0 0.2 0.2 {layer=8}
+to VDD} 710 116 0 0 0.2 0.2 {layer=8}
+T {20 kOhm, so the PMOS
+sources keep about 0.2 V} 1165 20 0 0 0.2 0.2 {layer=8}
+T {replica of the PMOS
+cascodes at 10 uA} 1045 176 0 0 0.2 0.2 {layer=8}
 T {2 pF against
 coupling from
-the sources} 1215 182 0 0 0.2 0.2 {layer=8}
+the sources} 875 182 0 0 0.2 0.2 {layer=8}
 T {copies IREF} 1040 736 0 0 0.2 0.2 {layer=8}
 T {80 um route
 to every cell} 1165 742 0 0 0.2 0.2 {layer=8}
@@ -40,14 +42,18 @@ T {copies IREF} 1560 736 0 0 0.2 0.2 {layer=8}
 T {80 um route
 to every cell} 1685 742 0 0 0.2 0.2 {layer=8}
 T {one unit} 1910 116 0 0 0.2 0.2 {layer=8}
-T {weak diode, splits node A
-headroom for least distortion} 1910 736 0 0 0.2 0.2 {layer=8}
+T {replica of the sink
+cascodes at 10 uA} 1830 636 0 1 0.2 0.2 {layer=8}
+T {18 kOhm, the sinks keep
+about 0.18 V, set for
+the least distortion} 2035 706 0 0 0.2 0.2 {layer=8}
 T {clamps VBN
-to VSS} 2150 736 0 0 0.2 0.2 {layer=8}
-T {2 pF, load cascodes inject
-compensation current} 2345 732 0 0 0.2 0.2 {layer=8}
+to VSS} 2320 736 0 0 0.2 0.2 {layer=8}
+T {2 pF against
+coupling from
+the sinks} 2515 732 0 0 0.2 0.2 {layer=8}
 T {80 um route
-to every cell} 2555 742 0 0 0.2 0.2 {layer=8}
+to every cell} 2725 742 0 0 0.2 0.2 {layer=8}
 T {10 um route} 2925 742 0 0 0.2 0.2 {layer=8}
 T {clamps VB1
 to VSS} 3100 736 0 0 0.2 0.2 {layer=8}
@@ -78,8 +84,18 @@ T {clamps VCM
 to VSS} 4280 736 0 0 0.2 0.2 {layer=8}
 T {80 um route
 to every cell} 4445 742 0 0 0.2 0.2 {layer=8}
+T {a quarter of VCM, so the pair keeps
+about 0.25 V across it at every
+corner; 20 uA keeps the line stiff
+against the cascodes' compensation
+current} 4720 396 0 0 0.2 0.2 {layer=8}
+T {5 kOhm,
+lower leg} 4720 666 0 0 0.2 0.2 {layer=8}
+T {2.9 pF decoupling} 4855 752 0 0 0.2 0.2 {layer=8}
+T {80 um route
+to every cell} 4995 742 0 0 0.2 0.2 {layer=8}
 N 0 0 4050 0 {lab=VDD}
-N 0 780 4430 780 {lab=VSS}
+N 0 780 4980 780 {lab=VSS}
 N 40 400 100 400 {lab=PD}
 N 100 80 100 700 {lab=PD}
 N 120 80 100 80 {lab=PD}
@@ -108,16 +124,21 @@ N 720 580 720 670 {lab=NREF}
 N 720 700 720 780 {lab=VSS}
 N 860 580 860 690 {lab=NREF}
 N 860 750 860 780 {lab=VSS}
-N 860 0 860 80 {lab=VDD}
-N 820 80 820 230 {}
-N 860 110 860 170 {lab=VBPC}
+N 700 0 700 80 {lab=VDD}
+N 660 80 660 230 {}
+N 700 110 700 170 {lab=VBPC}
+N 700 170 860 170 {lab=VBPC}
 N 860 170 1030 170 {lab=VBPC}
-N 1030 170 1200 170 {lab=VBPC}
-N 1030 0 1030 80 {lab=VDD}
-N 990 80 990 170 {lab=VBPC}
-N 1030 110 1030 670 {lab=VBPC}
-N 1200 0 1200 80 {lab=VDD}
-N 1200 140 1200 170 {lab=VBPC}
+N 1030 0 1030 10 {lab=VDD}
+N 1030 70 1030 90 {}
+N 1030 120 1039 120 {lab=VDD}
+N 1039 120 1039 160 {lab=VDD}
+N 1039 160 1150 160 {lab=VDD}
+N 1150 160 1150 0 {lab=VDD}
+N 990 120 990 170 {lab=VBPC}
+N 1030 150 1030 670 {lab=VBPC}
+N 860 0 860 80 {lab=VDD}
+N 860 140 860 170 {lab=VBPC}
 N 990 700 970 700 {lab=NREF}
 N 970 700 970 580 {lab=NREF}
 N 1030 700 1030 780 {lab=VSS}
@@ -145,22 +166,27 @@ N 1670 630 1670 690 {lab=VBP}
 N 1670 750 1670 780 {lab=VSS}
 N 1900 0 1900 80 {lab=VDD}
 N 1860 80 1860 170 {lab=VBP}
-N 1900 110 1900 670 {lab=VBN}
-N 1860 700 1840 700 {lab=VBN}
-N 1840 700 1840 640 {lab=VBN}
-N 1840 640 1900 640 {lab=VBN}
-N 1900 700 1900 780 {lab=VSS}
+N 1900 110 1900 620 {lab=VBN}
+N 1860 650 1840 650 {lab=VBN}
+N 1840 650 1840 610 {lab=VBN}
+N 1840 610 1900 610 {lab=VBN}
+N 1900 680 1900 700 {}
+N 1900 760 1900 780 {lab=VSS}
+N 1900 650 1908 650 {lab=VSS}
+N 1908 650 1908 690 {lab=VSS}
+N 1908 690 2020 690 {lab=VSS}
+N 2020 690 2020 780 {lab=VSS}
 N 1900 470 1960 470 {lab=VBN}
-N 1900 600 2140 600 {lab=VBN}
-N 2140 670 2140 600 {lab=VBN}
-N 2140 700 2140 780 {lab=VSS}
-N 2100 700 2080 700 {lab=PD}
-N 2140 600 2330 600 {lab=VBN}
-N 2330 600 2330 670 {lab=VBN}
-N 2330 730 2330 780 {lab=VSS}
-N 2330 600 2540 600 {lab=VBN}
-N 2540 600 2540 690 {lab=VBN}
-N 2540 750 2540 780 {lab=VSS}
+N 1900 600 2310 600 {lab=VBN}
+N 2310 670 2310 600 {lab=VBN}
+N 2310 700 2310 780 {lab=VSS}
+N 2270 700 2250 700 {lab=PD}
+N 2310 600 2500 600 {lab=VBN}
+N 2500 600 2500 670 {lab=VBN}
+N 2500 730 2500 780 {lab=VSS}
+N 2500 600 2710 600 {lab=VBN}
+N 2710 600 2710 690 {lab=VBN}
+N 2710 750 2710 780 {lab=VSS}
 N 2910 520 2910 690 {}
 N 2910 520 3090 520 {}
 N 2910 750 2910 780 {lab=VSS}
@@ -224,18 +250,35 @@ N 4230 700 4210 700 {lab=PD}
 N 4270 620 4430 620 {lab=VCM}
 N 4430 620 4430 690 {lab=VCM}
 N 4430 750 4430 780 {lab=VSS}
+N 4050 360 4450 360 {lab=VCM}
+N 4450 360 4600 360 {lab=VCM}
+N 4450 360 4450 420 {lab=VCM}
+N 4450 480 4450 510 {lab=VSS}
+N 4600 360 4600 390 {lab=VCM}
+N 4600 450 4600 490 {lab=VBPL}
+N 4600 490 4600 600 {lab=VBPL}
+N 4600 600 4600 660 {lab=VBPL}
+N 4600 490 4660 490 {lab=VBPL}
+N 4600 600 4840 600 {lab=VBPL}
+N 4840 600 4980 600 {lab=VBPL}
+N 4840 600 4840 690 {lab=VBPL}
+N 4840 750 4840 780 {lab=VSS}
+N 4980 600 4980 690 {lab=VBPL}
+N 4980 750 4980 780 {lab=VSS}
+N 4600 720 4600 780 {lab=VSS}
 C {devices/ipin.sym} 420 390 0 0 {name=p1 lab=IREF}
 C {devices/ipin.sym} 40 400 0 0 {name=p2 lab=PD}
 C {devices/opin.sym} 1960 470 0 0 {name=p3 lab=VBN}
 C {devices/opin.sym} 1610 470 0 0 {name=p4 lab=VBP}
 C {devices/opin.sym} 1090 470 0 0 {name=p5 lab=VBPC}
-C {devices/opin.sym} 4130 450 0 0 {name=p6 lab=VCM}
-C {devices/ipin.sym} 3560 520 0 0 {name=p7 lab=VCMFB}
-C {devices/iopin.sym} 0 0 0 1 {name=p8 lab=VDD}
-C {devices/iopin.sym} 0 780 0 1 {name=p9 lab=VSS}
+C {devices/opin.sym} 4660 490 0 0 {name=p6 lab=VBPL}
+C {devices/opin.sym} 4130 450 0 0 {name=p7 lab=VCM}
+C {devices/ipin.sym} 3560 520 0 0 {name=p8 lab=VCMFB}
+C {devices/iopin.sym} 0 0 0 1 {name=p9 lab=VDD}
+C {devices/iopin.sym} 0 780 0 1 {name=p10 lab=VSS}
 C {devices/lab_wire.sym} 800 580 0 0 {name=l1 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 440 700 0 0 {name=l2 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 2080 700 0 0 {name=l3 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2250 700 0 0 {name=l3 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 3030 700 0 0 {name=l4 sig_type=std_logic lab=PD}
 C {devices/lab_wire.sym} 3450 170 0 0 {name=l5 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 3990 700 0 0 {name=l6 sig_type=std_logic lab=NREF}
@@ -282,9 +325,17 @@ l=2u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1010 80 0 0 {name=MP2
+C {sg13g2_pr/rppd.sym} 1030 40 0 0 {name=RBP
 w=1u
-l=1u
+l=76u
+b=0
+body=VSS
+model=rppd
+value=19.71k
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1010 120 0 0 {name=MP2
+w=4u
+l=0.5u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -294,11 +345,19 @@ l=1u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 700 0 0 {name=MN3
-w=1u
-l=1.5u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 650 0 0 {name=MN3
+w=4u
+l=0.5u
 ng=1
 model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1900 730 0 0 {name=RBN
+w=1u
+l=70u
+b=0
+body=VSS
+model=rppd
+value=18.16k
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3320 80 0 1 {name=MP4
 w=4u
@@ -381,7 +440,7 @@ body=VSS
 model=rppd
 value=4.205k
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2330 700 0 0 {name=CDN
+C {sg13g2_pr/cap_cmim.sym} 2500 700 0 0 {name=CDN
 w=3.6e-05
 l=3.6e-05
 model=cap_cmim
@@ -391,7 +450,7 @@ w=3.6e-05
 l=3.6e-05
 model=cap_cmim
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1200 110 2 1 {name=CDPC
+C {sg13g2_pr/cap_cmim.sym} 860 110 2 1 {name=CDPC
 w=3.6e-05
 l=3.6e-05
 model=cap_cmim
@@ -408,13 +467,13 @@ l=0.13u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 80 0 0 {name=MC3
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 80 0 0 {name=MC3
 w=1u
 l=0.13u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2120 700 0 0 {name=MC4
+C {sg13g2_pr/sg13_lv_nmos.sym} 2290 700 0 0 {name=MC4
 w=1u
 l=0.13u
 ng=1
@@ -454,7 +513,39 @@ C {devices/capa.sym} 1670 720 0 0 {name=CW6
 value=10f}
 C {devices/capa.sym} 1150 720 0 0 {name=CW7
 value=10f}
-C {devices/capa.sym} 2540 720 0 0 {name=CW8
+C {devices/capa.sym} 2710 720 0 0 {name=CW8
 value=10f}
 C {devices/capa.sym} 4430 720 0 0 {name=CW9
 value=10f}
+C {sg13g2_pr/rppd.sym} 4600 420 0 0 {name=RPL1
+w=1u
+l=57u
+b=0
+body=VSS
+model=rppd
+value=14.80k
+spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4600 690 0 0 {name=RPL2
+w=1u
+l=19u
+b=0
+body=VSS
+model=rppd
+value=4.981k
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4840 720 0 0 {name=CDL
+w=4.4e-05
+l=4.4e-05
+model=cap_cmim
+spiceprefix=X}
+C {devices/capa.sym} 4980 720 0 0 {name=CW11
+value=10f}
+C {sg13g2_pr/cap_cmim.sym} 4450 450 0 0 {name=CDV
+w=3.6e-05
+l=3.6e-05
+model=cap_cmim
+spiceprefix=X}
+C {devices/lab_pin.sym} 4450 510 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {2 pF on VCM, keeps the output
+mirror's large swings at wake-up
+off the shared reference} 4250 520 0 0 0.2 0.2 {layer=8}

@@ -11,19 +11,16 @@ T {1.27 pF unit} 215 -20 0 0 0.2 0.2 {layer=8}
 T {1.27 pF unit} 375 -20 0 0 0.2 0.2 {layer=8}
 T {1.27 pF unit} 535 -20 0 0 0.2 0.2 {layer=8}
 T {1.27 pF unit} 695 -20 0 0 0.2 0.2 {layer=8}
-T {40 um route across the units} 855 -20 0 0 0.2 0.2 {layer=8}
-N 80 -80 840 -80 {lab=A}
+N 80 -80 680 -80 {lab=A}
 N 200 -80 200 -30 {lab=A}
 N 360 -80 360 -30 {lab=A}
 N 520 -80 520 -30 {lab=A}
 N 680 -80 680 -30 {lab=A}
-N 840 -80 840 -30 {lab=A}
-N 80 80 840 80 {lab=VSS}
+N 80 80 680 80 {lab=VSS}
 N 200 30 200 80 {lab=VSS}
 N 360 30 360 80 {lab=VSS}
 N 520 30 520 80 {lab=VSS}
 N 680 30 680 80 {lab=VSS}
-N 840 30 840 80 {lab=VSS}
 C {devices/iopin.sym} 80 -80 0 1 {name=p1 lab=A}
 C {devices/iopin.sym} 80 80 0 1 {name=p2 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1
@@ -46,5 +43,3 @@ w=29u
 l=29u
 model=cap_cmim
 spiceprefix=X}
-C {devices/capa.sym} 840 0 0 0 {name=CW1
-value=6f}

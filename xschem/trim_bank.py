@@ -9,11 +9,8 @@ UNIT = {"w": "4u", "l": "1.8u"}
 FIXED = {"w": "4u", "l": "31.8u"}
 
 # transmission gate widths in um, LSB first: scaled with bit weight so carries stay exact
-NMOS_WIDTH = [128, 64, 32, 16, 8]
+NMOS_WIDTH = [192, 96, 48, 24, 12]
 PMOS_WIDTH = [32, 16, 8, 4, 2]
-
-# estimated wire load on each segment tap, until the block is drawn
-TAP_LOAD = "4f"
 
 PITCH = 240
 
@@ -107,7 +104,6 @@ def draw():
             sheet.wire(x + 60, CHAIN_Y, x + PITCH, CHAIN_Y)
             x += PITCH
         right = x
-        tap = f"N{bit + 1}"
         sheet.text(f"bit {bit}: {count} unit{'s' if count > 1 else ''} of about 134 Ohm", left + 10, 60)
 
         # transmission gate across the segment, NMOS and PMOS channels side by side
@@ -126,12 +122,7 @@ def draw():
         sheet.label("VDD", center + 130, GATE_Y)
         sheet.label(f"TRIMB{bit}", center - 20, GATE_Y)
         sheet.label(f"TRIM{bit}", center + 220, GATE_Y, 1)
-        sheet.text("on near 10% of\nthe segment at tt", center + 250, GATE_Y - 20)
-
-        # estimated wire load on the tap above the segment
-        sheet.symbol("devices/capa.sym", left, CHAIN_Y + 160, 0, {"name": f"CW{tap}", "value": TAP_LOAD})
-        sheet.wire(left, CHAIN_Y, left, CHAIN_Y + 130)
-        sheet.label("VSS", left, CHAIN_Y + 190, 1)
+        sheet.text("on near 6% of the segment at tt\nand 16% at the slow corner", center + 250, GATE_Y - 20)
 
         # bit inverter, a high bit opens the NMOS side
         sheet.mos("pmos", f"MIP{bit}", center, INVERTER_Y - 40, 0, 2)

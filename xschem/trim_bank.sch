@@ -184,9 +184,9 @@ spiceprefix=X}
 N 4240 0 4420 0 {}
 T {bit 4: 16 units of about 134 Ohm} 590 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -200 0 0 {name=MN4
-w=8u
+w=12u
 l=0.13u
-ng=2
+ng=3
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -200 2 0 {name=MP4
@@ -207,12 +207,8 @@ C {devices/lab_pin.sym} 690 -200 0 1 {name=l1 lab=VSS}
 C {devices/lab_pin.sym} 750 -200 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 600 -200 0 0 {name=l3 lab=TRIMB4}
 C {devices/lab_pin.sym} 840 -200 0 1 {name=l4 lab=TRIM4}
-T {on near 10% of
-the segment at tt} 870 -220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 580 160 0 0 {name=CWN5
-value=4f}
-N 580 0 580 130 {}
-C {devices/lab_pin.sym} 580 190 0 1 {name=l5 lab=VSS}
+T {on near 6% of the segment at tt
+and 16% at the slow corner} 870 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -520 0 0 {name=MIP4
 w=2u
 l=0.13u
@@ -232,7 +228,7 @@ N 640 -440 640 -410 {}
 N 640 -490 640 -480 {}
 N 640 -480 640 -470 {}
 N 640 -480 690 -480 {}
-C {devices/lab_pin.sym} 690 -480 0 1 {name=l6 lab=TRIMB4}
+C {devices/lab_pin.sym} 690 -480 0 1 {name=l5 lab=TRIMB4}
 N 600 -520 600 -480 {}
 N 600 -480 600 -440 {}
 N 600 -480 560 -480 {}
@@ -311,9 +307,9 @@ spiceprefix=X}
 N 6160 0 6340 0 {}
 T {bit 3: 8 units of about 134 Ohm} 4430 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4460 -200 0 0 {name=MN3
-w=16u
+w=24u
 l=0.13u
-ng=4
+ng=6
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4660 -200 2 0 {name=MP3
@@ -330,16 +326,12 @@ N 4640 -170 6340 -170 {}
 N 6340 -170 6340 0 {}
 N 4480 -200 4530 -200 {}
 N 4640 -200 4590 -200 {}
-C {devices/lab_pin.sym} 4530 -200 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 4590 -200 0 0 {name=l8 lab=VDD}
-C {devices/lab_pin.sym} 4440 -200 0 0 {name=l9 lab=TRIMB3}
-C {devices/lab_pin.sym} 4680 -200 0 1 {name=l10 lab=TRIM3}
-T {on near 10% of
-the segment at tt} 4710 -220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4420 160 0 0 {name=CWN4
-value=4f}
-N 4420 0 4420 130 {}
-C {devices/lab_pin.sym} 4420 190 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 4530 -200 0 1 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 4590 -200 0 0 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 4440 -200 0 0 {name=l8 lab=TRIMB3}
+C {devices/lab_pin.sym} 4680 -200 0 1 {name=l9 lab=TRIM3}
+T {on near 6% of the segment at tt
+and 16% at the slow corner} 4710 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4460 -520 0 0 {name=MIP3
 w=2u
 l=0.13u
@@ -359,7 +351,7 @@ N 4480 -440 4480 -410 {}
 N 4480 -490 4480 -480 {}
 N 4480 -480 4480 -470 {}
 N 4480 -480 4530 -480 {}
-C {devices/lab_pin.sym} 4530 -480 0 1 {name=l12 lab=TRIMB3}
+C {devices/lab_pin.sym} 4530 -480 0 1 {name=l10 lab=TRIMB3}
 N 4440 -520 4440 -480 {}
 N 4440 -480 4440 -440 {}
 N 4440 -480 4400 -480 {}
@@ -402,9 +394,9 @@ spiceprefix=X}
 N 7120 0 7300 0 {}
 T {bit 2: 4 units of about 134 Ohm} 6350 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6380 -200 0 0 {name=MN2
-w=32u
+w=48u
 l=0.13u
-ng=8
+ng=12
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6580 -200 2 0 {name=MP2
@@ -421,16 +413,12 @@ N 6560 -170 7300 -170 {}
 N 7300 -170 7300 0 {}
 N 6400 -200 6450 -200 {}
 N 6560 -200 6510 -200 {}
-C {devices/lab_pin.sym} 6450 -200 0 1 {name=l13 lab=VSS}
-C {devices/lab_pin.sym} 6510 -200 0 0 {name=l14 lab=VDD}
-C {devices/lab_pin.sym} 6360 -200 0 0 {name=l15 lab=TRIMB2}
-C {devices/lab_pin.sym} 6600 -200 0 1 {name=l16 lab=TRIM2}
-T {on near 10% of
-the segment at tt} 6630 -220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 6340 160 0 0 {name=CWN3
-value=4f}
-N 6340 0 6340 130 {}
-C {devices/lab_pin.sym} 6340 190 0 1 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 6450 -200 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 6510 -200 0 0 {name=l12 lab=VDD}
+C {devices/lab_pin.sym} 6360 -200 0 0 {name=l13 lab=TRIMB2}
+C {devices/lab_pin.sym} 6600 -200 0 1 {name=l14 lab=TRIM2}
+T {on near 6% of the segment at tt
+and 16% at the slow corner} 6630 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6380 -520 0 0 {name=MIP2
 w=2u
 l=0.13u
@@ -450,7 +438,7 @@ N 6400 -440 6400 -410 {}
 N 6400 -490 6400 -480 {}
 N 6400 -480 6400 -470 {}
 N 6400 -480 6450 -480 {}
-C {devices/lab_pin.sym} 6450 -480 0 1 {name=l18 lab=TRIMB2}
+C {devices/lab_pin.sym} 6450 -480 0 1 {name=l15 lab=TRIMB2}
 N 6360 -520 6360 -480 {}
 N 6360 -480 6360 -440 {}
 N 6360 -480 6320 -480 {}
@@ -475,9 +463,9 @@ spiceprefix=X}
 N 7600 0 7780 0 {}
 T {bit 1: 2 units of about 134 Ohm} 7310 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7340 -200 0 0 {name=MN1
-w=64u
+w=96u
 l=0.13u
-ng=16
+ng=24
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7540 -200 2 0 {name=MP1
@@ -494,16 +482,12 @@ N 7520 -170 7780 -170 {}
 N 7780 -170 7780 0 {}
 N 7360 -200 7410 -200 {}
 N 7520 -200 7470 -200 {}
-C {devices/lab_pin.sym} 7410 -200 0 1 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 7470 -200 0 0 {name=l20 lab=VDD}
-C {devices/lab_pin.sym} 7320 -200 0 0 {name=l21 lab=TRIMB1}
-C {devices/lab_pin.sym} 7560 -200 0 1 {name=l22 lab=TRIM1}
-T {on near 10% of
-the segment at tt} 7590 -220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 7300 160 0 0 {name=CWN2
-value=4f}
-N 7300 0 7300 130 {}
-C {devices/lab_pin.sym} 7300 190 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 7410 -200 0 1 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} 7470 -200 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 7320 -200 0 0 {name=l18 lab=TRIMB1}
+C {devices/lab_pin.sym} 7560 -200 0 1 {name=l19 lab=TRIM1}
+T {on near 6% of the segment at tt
+and 16% at the slow corner} 7590 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7340 -520 0 0 {name=MIP1
 w=2u
 l=0.13u
@@ -523,7 +507,7 @@ N 7360 -440 7360 -410 {}
 N 7360 -490 7360 -480 {}
 N 7360 -480 7360 -470 {}
 N 7360 -480 7410 -480 {}
-C {devices/lab_pin.sym} 7410 -480 0 1 {name=l24 lab=TRIMB1}
+C {devices/lab_pin.sym} 7410 -480 0 1 {name=l20 lab=TRIMB1}
 N 7320 -520 7320 -480 {}
 N 7320 -480 7320 -440 {}
 N 7320 -480 7280 -480 {}
@@ -539,9 +523,9 @@ spiceprefix=X}
 N 7840 0 8020 0 {}
 T {bit 0: 1 unit of about 134 Ohm} 7790 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7820 -200 0 0 {name=MN0
-w=128u
+w=192u
 l=0.13u
-ng=32
+ng=48
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8020 -200 2 0 {name=MP0
@@ -558,16 +542,12 @@ N 8000 -170 8020 -170 {}
 N 8020 -170 8020 0 {}
 N 7840 -200 7890 -200 {}
 N 8000 -200 7950 -200 {}
-C {devices/lab_pin.sym} 7890 -200 0 1 {name=l25 lab=VSS}
-C {devices/lab_pin.sym} 7950 -200 0 0 {name=l26 lab=VDD}
-C {devices/lab_pin.sym} 7800 -200 0 0 {name=l27 lab=TRIMB0}
-C {devices/lab_pin.sym} 8040 -200 0 1 {name=l28 lab=TRIM0}
-T {on near 10% of
-the segment at tt} 8070 -220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 7780 160 0 0 {name=CWN1
-value=4f}
-N 7780 0 7780 130 {}
-C {devices/lab_pin.sym} 7780 190 0 1 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 7890 -200 0 1 {name=l21 lab=VSS}
+C {devices/lab_pin.sym} 7950 -200 0 0 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} 7800 -200 0 0 {name=l23 lab=TRIMB0}
+C {devices/lab_pin.sym} 8040 -200 0 1 {name=l24 lab=TRIM0}
+T {on near 6% of the segment at tt
+and 16% at the slow corner} 8070 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7820 -520 0 0 {name=MIP0
 w=2u
 l=0.13u
@@ -587,7 +567,7 @@ N 7840 -440 7840 -410 {}
 N 7840 -490 7840 -480 {}
 N 7840 -480 7840 -470 {}
 N 7840 -480 7890 -480 {}
-C {devices/lab_pin.sym} 7890 -480 0 1 {name=l30 lab=TRIMB0}
+C {devices/lab_pin.sym} 7890 -480 0 1 {name=l25 lab=TRIMB0}
 N 7800 -520 7800 -480 {}
 N 7800 -480 7800 -440 {}
 N 7800 -480 7760 -480 {}
