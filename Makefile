@@ -44,7 +44,7 @@ devices:
 	bash tb/devices.sh
 
 # Every configuration in signoff/ but the included limits files, whole
-signoff: netlist
+signoff: netlist layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log; \
@@ -53,3 +53,44 @@ signoff: netlist
 	done
 
 check: test signoff
+
+# Drawn blocks, one Magic script each
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(LAYOUT_SCRIPTS))
+
+.PHONY: layout layout_pictures
+
+layout: $(LAYOUTS)
+
+# Magic exits 0 after an error in the script, so check that the GDS was written.
+$(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1 \
+	  || { cat $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { cat $(BUILD)/layout/$*.log; echo "$@: not written"; exit 1; }
+
+$(BUILD)/layout:
+	mkdir -p $@
+
+layout_pictures: $(patsubst layout/%.tcl,doc/%_layout.png,$(LAYOUT_SCRIPTS))
+
+doc/%_layout.png: $(BUILD)/layout/%.gds
+	$(PYTHON) doc/plot_layout.py $< $@
+
+# Crossings of the specification's ranges, outside CI: each bench once at each crossing, plus the
+# slow corner, which is the slow and cold crossing. Results go to build/crossings/results.txt.
+JOBS ?= $(shell nproc)
+CROSSINGS := slow fast_hot_low ss_bcs ff_wcs fs sf
+CROSSING_BENCHES := trim function gain thd wake stability cascode powerdown dc_align ccii_do_iz trim_bank_ratio quad_cap_c
+
+.PHONY: crossings
+
+crossings: netlist layout
+	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done \
+	  | xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/morrow_quad.toml $$0 --corner $$1 --samples 0 \
+	      --out $(BUILD)/crossings/$$0.$$1 >$(BUILD)/crossings/$$0.$$1.log 2>&1; echo "exit $$? $$0 $$1" >>$(BUILD)/crossings/$$0.$$1.log'
+	@cat $(BUILD)/crossings/*.log >$(BUILD)/crossings/results.txt
+	@cat $(BUILD)/crossings/results.txt
