@@ -6,7 +6,11 @@ sources. Every figure is from the schematic, at the typical corner unless stated
 come from ngspice runs of the cells by hand while designing, whose decks were not kept; the
 corner table comes from ``signoff sim signoff/morrow_quad.toml BENCH --corner CORNER`` on each
 variant, and the figures of the cells now in the sources from ``signoff run
-signoff/morrow_quad.toml``.
+signoff/morrow_quad.toml``. The entries from "Load cascodes in triode at the fast corner" on come
+from ``signoff sim signoff/morrow_quad.toml BENCH --corner CORNER --samples 0`` (and the crossing
+configuration, crossings/morrow_quad.toml) run in a scratch copy of the project on variant netlists
+of the schematics, and from block decks of ccii_do with ideal bias sources. Those variant netlists
+and block decks were not kept. Figures of a variant are from the schematic.
 
 Thresholds lower than the plan assumed
 --------------------------------------
@@ -134,5 +138,106 @@ keep the first row of the table.
 
 The gates near 5 % also add junction capacitance at the X2 end, which alone raised gain_max at tt
 from 1.119 to 1.129. With those gates, a smaller output mirror capacitor (1.2 pF) lowers gain_max
-at tt to 1.111 but leaves the mirror loop 34 degrees of margin at fast. The fast corner also shows about 6 degrees
-more lead at 5 MHz than its 19 % lower RC explains, which is not understood yet.
+at tt to 1.111 but leaves the mirror loop 34 degrees of margin at fast. The fast corner also showed about 6 degrees
+more lead at 5 MHz than its 19 % lower RC explains. The next entry finds its cause and replaces
+these variants.
+
+Load cascodes in triode at the fast corner
+------------------------------------------
+
+The three misses above had one cause. The first-stage load cascodes of both conveyors and of
+out_mirror took their gate from VBN, a weak diode that does not follow the sinks' gate G. In a
+ccii_do block deck at ff, 1.32 V and 85 C, G sits at 0.302 V and the cascode's source at 0.212 V, so
+the cascode has 87 mV less Vds than its Vdsat. The cascode-compensation current then reaches G
+through a device in triode, and Iz/Ix is 1.010 at +2 degrees at 5 MHz and 1.118 at 20 MHz. Moving
+that gate 150 mV lower in the block deck restores 1.005 and 1.040.
+
+Two saturated NMOS do not fit under G at the fast corner, so a lower gate line alone trades one
+problem for another. We recorded three attempts before changing the topology:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Load-cascode line from a replica cascode on a 6 kOhm rppd, so the load mirror's drain sits near 70 mV at every corner
+     - Cascodes saturated at fast (71 mV of margin), but the load mirror runs in triode at every
+       corner and takes part of the compensation current. X1 margin fell from 83 to 62 degrees at tt,
+       gain_high rose to 1.133 at tt and 1.143 at fast, and THD was -43 dBc at tt with the sinks' own
+       line lowered as well.
+   * - The same line with the load mirror's drain near 95 mV
+     - X1 margin back to 74 degrees at tt, gain_high 1.125 at tt and 1.129 at fast, but the load
+       cascode kept only 35 mV (7 mV with the drain near 110 mV) above Vdsat at fast.
+   * - Load mirror and cascodes three times wider (48 um), for less Vdsat
+     - gain_high 1.143 at tt and 1.147 at fast, because of the added capacitance at G and D2.
+
+The fix cascodes the input pair instead. XMPC1 and XMPC2 are PMOS cascodes on the pair's drains,
+in the pair's own TAIL well, and the compensation capacitor returns to P1, the source of XMPC1.
+The load is a plain NMOS mirror at the sinks' density, so nothing is stacked under G. Their gate
+line VBPL is a quarter of VCM, which keeps the pair about 0.25 V out of triode at every corner
+(a tap of the VCM resistor string at 0.30 V first left the pair with 80 mV and THD at -45 dBc).
+With 16 um by 0.5 um cascodes the loop gain showed a resonance near 100 MHz and three unity
+crossings (X1 margin 25 degrees at tt). Cascodes of 32 um by 0.3 um, for more gm at P1, removed it.
+VBN and VBPC now come from replicas of the sink and source cascodes, each on an rppd that sets the
+protected device's drain voltage (sinks at about 0.18 V, PMOS sources at about 0.2 V).
+
+Output mirror limit cycle through the shared lines
+--------------------------------------------------
+
+With VBPL taken from the VCM resistor string (about 7.5 kOhm), the function bench at tt and slow
+read -58 degrees and the wake bench found Iout unsettled. After PD fell, out_mirror went into a
+limit cycle near 130 MHz with S swinging from 0.09 to 0.67 V and G falling to 0 V, although its
+small-signal margin was 91 degrees. Holding VBPL, or the mirror's VCM input, with an ideal source
+removed it, so the loop closed through the shared lines. VBPL now comes from a 20 uA divider of
+VCM with 2.9 pF. That cured tt and slow, but the crossing of ff transistors with wcs passives at
+27 C still read -62 degrees, so VCM also has 2 pF of its own. Every corner and crossing now reads
+within 0.6 degree of -90 in the function bench, and the VCM loop keeps at least 78 degrees.
+
+Gain at 20 MHz from the compensation current
+--------------------------------------------
+
+Each conveyor's Z copies miss the current that the compensation capacitor takes from X, and that
+error grows as the square of frequency. In a ccii_do block deck at tt, Iz/Ix at 20 MHz is 1.025
+with 1.7 pF, 1.012 with 0.6 pF and 1.002 with none. Three blocks in the path give the macro's
+gain_high. We tried three ways to lower it:
+
+* ccii_do's capacitor at 1.6 pF and 1.2 pF (out_mirror's as well): gain_high 1.111 and 1.098 at
+  fast, but X1 margin 55 and 36 degrees at fast and a mirror loop with three crossings.
+* Half the tail current with 0.85 pF, for the same unity-gain frequency: X1 margin 30 degrees at
+  fast.
+* Sinks twice as wide, for more gm: gain_high rose to 1.17 at tt, from the added capacitance at G.
+
+The sources keep 1.7 pF in ccii_do and 2.4 pF in out_mirror. gain_high is met at every corner
+(1.103 at fast) but only 0.2 % from the limit at the crossing of fast, 85 C and 1.08 V (1.118),
+and the budget's target of 1.05 is not reached.
+
+Trim gates and the slow end of the range
+----------------------------------------
+
+With the gates near 10 % of their segment at tt, the slow corner chose code 3, and R at code 31
+over R at code 0 was 1.615 at slow against 2.0 for the resistors alone (trim_bank block deck,
+extracted), because the on gates add about 24 % of the switched units there. Gates 2.5 times
+wider gave code 5 at slow but raised gain_high to 1.117 at fast, through their junction capacitance
+at X2. Putting the LSB segment at the fixed part's end and the MSB at X2 made the steps 3.2 to
+4.2 degrees. Gates 2 times wider gave gain_high 1.123 at the crossing of fast, 85 C and 1.08 V. The
+sources use gates 1.5 times wider: code 4 at slow, 13 at tt and 23 at fast, and gain_high at most
+1.118 at every corner and crossing.
+
+Node A cascode at the signal peak
+---------------------------------
+
+Node A swings about 90 mV around VCM at 20 uA. At its low peak the Z12 cascode of the first
+conveyor has less Vds above its Vdsat than the 50 mV of the cascode-bias budget. The sinks' drain
+voltage, set by the VBN replica's resistor, trades that margin against THD:
+
+===================  =======================  =======================
+VBN resistor         node A peak margin, mV   THD, dBc (tt, fast)
+===================  =======================  =======================
+13 kOhm (50 um)      45 to 51                 -44.7, -41.2
+16 kOhm (61 um)      15 to 22                 -51.3, -44.9
+18 kOhm (70 um)      -11 to -5                -57.5, -49.0
+===================  =======================  =======================
+
+THD is a row of the specification and the peak margin is a budget of ours, so the sources keep
+18 kOhm, and the own row cascode_node_a_peak stands in signoff/pending with these three attempts.
+A higher VCM would give node A more room but takes it from the pair's tail at 1.08 V.

@@ -19,14 +19,15 @@ resonance near 100 MHz} 840 376 0 0 0.2 0.2 {}
 T {plain mirror at the sinks' density,
 so D2 sits at G's level with no
 device stacked under G} 775 526 0 0 0.2 0.2 {}
-T {2.4 pF: S carries three
-Z outputs, so the mirror
-keeps the larger capacitor} 1045 306 0 0 0.2 0.2 {}
-T {40 uA bias, so the
+T {1.2 pF, for less gain
+peaking at 20 MHz with
+the 60 uA branches} 1045 306 0 0 0.2 0.2 {}
+T {60 uA bias, so the
 sink never starves} 1145 86 0 1 0.2 0.2 {}
 T {cascode} 1145 226 0 1 0.2 0.2 {}
 T {cascode} 1405 376 0 0 0.2 0.2 {}
-T {40 uA sink} 1405 526 0 0 0.2 0.2 {}
+T {60 uA sink, more gm
+against the 20 MHz peak} 1405 526 0 0 0.2 0.2 {}
 T {matches XMSP, cancels
 the DC bias at IOUT} 1565 86 0 1 0.2 0.2 {}
 T {cascode for
@@ -219,59 +220,59 @@ model=sg13_lv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l1 sig_type=std_logic lab=VBPL}
 C {sg13g2_pr/cap_cmim.sym} 950 330 0 0 {name=CC
-w=4e-05
-l=4e-05
+w=2.8e-05
+l=2.8e-05
 model=cap_cmim
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1230 550 0 0 {name=MSN
-w=16u
+w=24u
 l=1u
-ng=4
+ng=6
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1230 400 0 0 {name=MSC
-w=16u
+w=24u
 l=0.5u
-ng=4
+ng=6
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1270 110 0 1 {name=MSP
-w=16u
+w=24u
 l=1u
-ng=4
+ng=6
 model=sg13_lv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1290 110 0 1 {name=l2 sig_type=std_logic lab=VBP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1270 250 0 1 {name=MSPC
-w=16u
+w=24u
 l=0.5u
-ng=4
+ng=6
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 550 0 0 {name=MON
-w=16u
+w=24u
 l=1u
-ng=4
+ng=6
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 400 0 0 {name=MOC
-w=16u
+w=24u
 l=0.5u
-ng=4
+ng=6
 model=sg13_lv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1630 400 0 0 {name=l3 sig_type=std_logic lab=VBN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1690 110 0 1 {name=MOP
-w=16u
+w=24u
 l=1u
-ng=4
+ng=6
 model=sg13_lv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1710 110 0 1 {name=l4 sig_type=std_logic lab=VBP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1690 250 0 1 {name=MOPC
-w=16u
+w=24u
 l=0.5u
-ng=4
+ng=6
 model=sg13_lv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1710 250 0 1 {name=l5 sig_type=std_logic lab=VBPC}
