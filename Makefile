@@ -83,9 +83,16 @@ doc/%_layout.png: $(BUILD)/layout/%.gds
 # slow corner, which is the slow and cold crossing. Results go to build/crossings/results.txt.
 JOBS ?= $(shell nproc)
 CROSSINGS := slow fast_hot_low ss_bcs ff_wcs fs sf
-CROSSING_BENCHES := trim function gain thd wake stability cascode powerdown dc_align ccii_do_iz trim_bank_ratio quad_cap_c
+CROSSING_BENCHES := trim function gain thd wake stability powerdown dc_align ccii_do_iz trim_bank_ratio quad_cap_c
 
-.PHONY: crossings
+.PHONY: crossings cascode
+
+# Vds above Vdsat of every cascode on the schematic, at the three corners and the crossings
+cascode: netlist
+	@for corner in tt fast $(CROSSINGS); do \
+	  signoff sim crossings/morrow_quad.toml cascode --schematic --corner $$corner --samples 0 \
+	    --out $(BUILD)/cascode.$$corner | head -n 1 || exit 1; \
+	done
 
 crossings: netlist layout
 	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings

@@ -211,6 +211,17 @@ The sources keep 1.7 pF in ccii_do and 2.4 pF in out_mirror. gain_high is met at
 (1.103 at fast) but only 0.2 % from the limit at the crossing of fast, 85 C and 1.08 V (1.118),
 and the budget's target of 1.05 is not reached.
 
+Gain at 20 MHz on the extracted core
+------------------------------------
+
+With ccii_do, trim_bank and quad_cap extracted, gain_high rose from 1.103 to 1.124 at the fast
+corner (``signoff run signoff/morrow_quad.toml``). Simulating one extracted block at a time with the
+rest as schematics put 1.4 % of the rise on ccii_do and 1.0 % on trim_bank. ccii_do's capacitor
+at 1.35 pF brought it to 1.119 but X1 kept only 47 degrees at fast. A nulling resistor in series
+with it (0.6 to 1.2 kOhm) took X1 below 35 degrees. The output mirror's capacitor alone at 1.2 pF
+gave 1.118, and with the mirror's S and IOUT branches at 60 uA as well it gives 1.116 with 65
+degrees in the mirror loop, which the sources now use (supply current 712 uA at tt).
+
 Trim gates and the slow end of the range
 ----------------------------------------
 
@@ -239,5 +250,8 @@ VBN resistor         node A peak margin, mV   THD, dBc (tt, fast)
 ===================  =======================  =======================
 
 THD is a row of the specification and the peak margin is a budget of ours, so the sources keep
-18 kOhm, and the own row cascode_node_a_peak stands in signoff/pending with these three attempts.
+18 kOhm, and the node A cascode runs near Vdsat at the low peak. ``make cascode`` prints this
+margin, with the DC margin of every other cascode, on the schematic at tt, fast and the crossings.
+It is not a row of the sign-off configuration, because it probes devices by their schematic names,
+which the extracted netlists renumber.
 A higher VCM would give node A more room but takes it from the pair's tail at 1.08 V.

@@ -71,6 +71,12 @@ proc centres {left length units} {
     return $result
 }
 
+# Centre of the gap right of unit index
+proc gap_after {length centres units index} {
+    set edge [expr {[lindex $centres $index] + [span $length [lindex [lindex $units $index] 0]] / 2.0}]
+    expr {$edge + $::gap / 2.0}
+}
+
 # Place a row of units with the gate contacts on top. Strips and gate stubs run in Metal2 to the
 # rail or track that ::targets gives for their net. A unit whose gate and strips share one net is a
 # dummy, and its gate is tied to its strips.
@@ -209,7 +215,7 @@ foreach output {X Z1 Z2 Z2 Z1 X} {
     lappend source_cascodes [list $unit VBPC [list $high $output $high]]
 }
 set loads {}
-foreach side {G D2 D2 G} {
+foreach side {D2 G G D2} {
     lappend loads [list $unit D2 [list VSS $side VSS]]
 }
 set tails [lrepeat $tail_units [list $unit VBP {VDD TAIL VDD}]]
@@ -250,11 +256,12 @@ set base 0.3
 set vss_bottom [expr {$base + $rail / 2}]
 set a [expr {$base + $rail + $clear}]
 set band_ab [expr {$a + $finger + 0.37 + 0.6}]
-set lower_ab [levels $band_ab {XS Z1S Z2S G D2}]
+set lower_ab [levels $band_ab {G XS Z1S Z2S D2}]
 set upper_ab [levels [expr {$band_ab + 5 * $pitch}] {XS Z1S Z2S}]
 set b [expr {$band_ab + 7 * $pitch + 0.16 + $clear}]
-set band_b [levels [expr {$b + $finger + 0.37 + 0.6}] {X Z1 Z2 VBN}]
-set vss_middle [expr {[dict get $band_b VBN] + $pitch + $rail / 2}]
+# X takes the top track here and in the PMOS band, beside a bias line and a rail rather than Z1 or Z2.
+set band_b [levels [expr {$b + $finger + 0.37 + 0.6}] {Z1 Z2 VBN X}]
+set vss_middle [expr {[dict get $band_b X] + $pitch + $rail / 2}]
 
 set targets [tracks $lower_ab [list VSS $vss_bottom]]
 set extent_a [row ra nmos $sink_length $a $columns_a $row_a]
@@ -272,8 +279,8 @@ set band_cd [expr {$c + $finger + 0.37 + 0.6}]
 set lower_cd [levels $band_cd {XP Z1P Z2P TAIL VBP}]
 set upper_cd [levels [expr {$band_cd + 5 * $pitch}] {XP Z1P Z2P}]
 set d [expr {$band_cd + 7 * $pitch + 0.16 + $clear}]
-set band_d [levels [expr {$d + $finger + 0.37 + 0.6}] {X Z1 Z2 VBPC}]
-set vdd_top [expr {[dict get $band_d VBPC] + $pitch + $rail / 2}]
+set band_d [levels [expr {$d + $finger + 0.37 + 0.6}] {Z1 Z2 VBPC X}]
+set vdd_top [expr {[dict get $band_d X] + $pitch + $rail / 2}]
 set well_top [expr {$vdd_top + $rail / 2 + 0.4}]
 
 set targets [tracks $lower_cd [list VDD $vdd_bottom]]
@@ -288,7 +295,9 @@ foreach net {XP Z1P Z2P} {
 set vss_top [expr {$well_top + 1.5}]
 set tail_well_bottom [expr {$vss_top + 1.5}]
 set tail_bottom [expr {$tail_well_bottom + 0.4 + $rail / 2}]
-set band_e [levels [expr {$tail_bottom + $rail / 2 + 0.5}] {G D2}]
+# D2 keeps a free track from G, because coupling between them costs more copy error than load on either.
+set g_level [expr {$tail_bottom + $rail / 2 + 0.5}]
+set band_e [dict create G $g_level D2 [expr {$g_level + 2 * $pitch}]]
 set e [expr {[dict get $band_e D2] + 0.16 + $clear}]
 set band_ef [expr {$e + $finger + 0.37 + 0.6}]
 set lower_ef [levels $band_ef {P1 P2 VBPL}]
@@ -351,9 +360,12 @@ foreach level [list $tail_bottom $tail_top] {
 }
 tap TAIL $tail_x [dict get $lower_cd TAIL]
 
-# Signal spines on the right
-set spines [dict create G [expr {$right + 1.2}] D2 [expr {$right + 2.0}] X [expr {$right + 2.8}] \
-    Z1 [expr {$right + 3.6}] Z2 [expr {$right + 4.4}]]
+# Signal spines. G and D2 rise through the rows in unit gaps, G above its own gate stub and D2 past
+# the dummy after the sinks, where the strips on either side are supplies or cascode sources. This
+# keeps the pair's tracks short and the two nets apart.
+set spines [dict create G [gap_after $sink_length $columns_a $row_a 3] \
+    D2 [gap_after $sink_length $columns_a $row_a 7] \
+    Z1 [expr {$right + 1.2}] Z2 [expr {$right + 2.0}] X [expr {$right + 3.6}]]
 foreach net {G D2} {
     set x [dict get $spines $net]
     set low [dict get $lower_ab $net]
