@@ -1,11 +1,16 @@
 Design review
 =============
 
-Findings R1 to R8 come from reading the plan and recomputing its budgets before any circuit
-existed, and a second reading of the plan and the specification added three cases (C1 to C3). Each line gives the failing case, its severity, the fix
-and the run that covers it now. Status figures are from the schematic, from
-``signoff run signoff/morrow_quad.toml``. Corners and mismatch are still open, so a row that holds
-at tt but not everywhere says so.
+The plan was reviewed twice. Findings R1 to R8 come from reading the plan and recomputing its
+budgets before any circuit existed, and a second reading of the plan and the specification added
+three cases (C1 to C3). The first cut was then reviewed from its netlists and sign-off run, which
+gave the second round, D1 to D6. Each line gives the failing case, its severity, the fix and the
+run that covers it now. Unless a line says otherwise, status figures are the worst over tt, slow
+and fast from ``signoff run signoff/morrow_quad.toml`` with ccii_do, trim_bank and quad_cap
+extracted (capacitance only) and quad_bias and out_mirror as schematics.
+
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +27,7 @@ at tt but not everywhere says so.
      - misses gain_low and thd
      - Cascoded NMOS sinks and PMOS sources on every X and Z branch, C of 5.1 pF so that R is
        near 6.4 kOhm.
-     - Row node_a_resistance (zout bench): 92 R at tt, 87 R at fast. gain_low met at every
-       corner (0.978 worst). thd met at tt and slow, missed at fast (pending).
+     - Row node_a_resistance (zout bench): 75 R worst (fast). gain_low 0.979 worst (fast), thd -49.1 dBc worst (fast).
    * - R2
      - The transmission gates lose their overdrive at the slow corner, so segments return for
        part of each cycle.
@@ -31,62 +35,58 @@ at tt but not everywhere says so.
      - Fixed part at node A, switched segments at the X2 end, PMOS input pair with VCM near
        0.40 V. The kit's thresholds are lower than the plan assumed, which leaves the NMOS side
        of each gate about 0.15 V of overdrive at ss, -40 C and 1.08 V.
-     - thd, trim_step and phase met at slow. The crossing runs are not done yet (pending).
+     - thd, trim_step and phase met at every corner. The crossing runs (doc/crossings.rst) find
+       no gate trouble at slow and cold or at ss with bcs passives.
    * - R3
      - out_mirror has no VCM port, so S sits 170 mV away from X1 and X2.
      - degrades gain margin
      - out_mirror takes VCM and holds S with its own two-stage loop.
-     - Rows dc_x1, dc_x2 and dc_s (dc_align bench): under 0.15 mV at every corner without
-       mismatch.
+     - Rows dc_x1, dc_x2 and dc_s (dc_align bench): 0.43 mV worst (X2, slow).
    * - R4
      - The follower loops close inside the leaves, so no bench can open them.
      - blocks three stability rows
      - FB port on ccii_do and out_mirror, VCMFB port on quad_bias, joined in the macro. The
        stability deck has its own copy of the wiring with a Tian probe in each of those nets.
-     - stability_x1, x2 and vcm met at every corner (58 degrees worst, x1 at fast).
+     - stability_x1, x2, vcm and the own row stability_mirror: 60.2, 67.4, 78.7 and 66.5 degrees worst (all at fast).
    * - R5
      - The reference current keeps flowing in power-down.
      - misses powerdown_current
      - A series switch opens IREF while PD is high. The benches model the reference as a PMOS
        mirror from VDD.
-     - powerdown_current met at every corner at 85 C (0.24 uA worst). The planted fault
-       powerdown_shunt_clamp is caught by this row.
+     - powerdown_current 0.27 uA worst (fast, 85 C). The planted fault powerdown_shunt_clamp is caught by this
+       row.
    * - R6
      - The trim range ignores Rx2 and the drift of the gates' resistance, so the slow code
        falls off the end.
      - misses trim_margin at slow
-     - Gates scaled with bit weight, so carries stay exact. The gates are near 10 % of their
-       segment at tt.
-     - trim_margin met at tt (14) and slow (3), missed at fast (0, pending). Wider gates were
-       tried and move the fast code to 23, but cost gain at 20 MHz (doc/failures.rst).
+     - Gates scaled with bit weight, so carries stay exact, and sized for 6 % of their segment
+       at tt (D3).
+     - trim_margin 4 worst (slow).
    * - R7
      - A 100 kOhm shunt at the excitation moves node A by about 40 mV in DC.
      - degrades margin
      - The excitation is modelled with 1 MOhm and 1 pF, as a cascoded DAC.
-     - Every bench includes tb/surroundings.spice. Node A sits 2.6 mV above VCM in the tt
-       operating point at code 16.
+     - Every bench includes tb/surroundings.spice.
    * - R8
      - A 32-code transient search repeated in every bench takes CI past 30 minutes on 2 cores.
      - CI time
      - 32 AC points at 5 MHz, then transients at the chosen code and its neighbours only.
-     - The whole sign-off run takes 78 s on 8 cores (520 CPU-seconds).
+     - ``signoff run signoff/morrow_quad.toml`` with the core extracted takes 4.8 minutes on 8
+       cores.
    * - C1
      - Stepping the code with alterparam needs a reset, which can draw the kit's mismatch again,
        so each code and each confirming transient would see another chip.
      - corrupts phase_mismatch and trim_step_mismatch
      - The search steps the code with ``alter`` on the TRIM sources and never resets, so one
        sample is one set of devices from the first AC point to the last transient.
-     - An ngspice run of the macro with the header of tt mismatch sample 3 gave -91.8428 degrees
-       at code 16 before a reset, after a reset, and after alterparam with a reset, because the
-       header's fixed seed makes the kit draw the same devices again. So the case does not hold
-       as stated here, and the search keeps to ``alter`` anyway. trim at 10 fixed seeds: phase
-       -90.55 to -89.48 degrees, steps up to 1.60 degrees.
+     - An ngspice run of the first cut with the header of tt mismatch sample 3 gave the same
+       phase before and after a reset, because the header's fixed seed draws the same devices
+       again. The search keeps to ``alter`` anyway. phase_mismatch -90.63 to -89.46 degrees over 10 samples.
    * - C2
      - The loop that holds S at VCM has no break port and no stability check.
      - hides an unstable fourth loop
      - out_mirror has an FB port, joined to S in the macro and probed in the stability deck.
-       Its loop did oscillate in the first macro (doc/failures.rst).
-     - Own row stability_mirror, at least 45 degrees: 74 degrees worst (fast).
+     - Own row stability_mirror, at least 45 degrees: 66.5 degrees worst (fast).
    * - C3
      - Nothing defines how a burst ends, so PD can stay low or READY stay high between bursts.
      - misses powerdown_current in use
@@ -94,3 +94,66 @@ at tt but not everywhere says so.
        or in reset, PD rises and READY falls at once.
      - Not built yet. The rule and a bench with two bursts and an aborted wake-up stand in
        signoff/pending under quad_ctrl.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - D1
+     - At ff, 1.32 V and 85 C the first-stage load cascodes of both conveyors and of out_mirror
+       sit in triode, because their gate line VBN does not follow the sinks' gate G (0.30 V).
+       The compensation current then makes each block's Z copies lead by 2 degrees and reach
+       1.12 at 20 MHz, and the macro reads 1.266, -29.9 dBc and code 31.
+     - misses gain_high, thd and trim_margin at fast
+     - The NMOS load cascodes are gone. The input pair has PMOS cascodes in its own TAIL well,
+       biased at a quarter of VCM, and the load is a plain mirror. VBN and VBPC come from
+       replicas of the cascodes they drive (doc/failures.rst, "Load cascodes in triode at the
+       fast corner").
+     - gain_high 1.111 worst (fast), thd -49.1 dBc worst (fast), trim_margin 4 worst (slow).
+       ccii_do's own row Iz1/Ix at 5 MHz stays within 1.0028 (signoff/ccii_do.toml).
+       ``make cascode`` (schematic) shows every cascode at least 50 mV above Vdsat in DC at
+       tt, slow and fast, and the node A cascode near Vdsat at the low peak of its swing
+       (doc/failures.rst). The crossing runs are in doc/crossings.rst.
+   * - D2
+     - A rule asking both devices under G to saturate can't be met at fast, where G is 0.30 V.
+     - forces an impossible design
+     - Nothing is stacked under G any more, so the rule holds for every cascode device, and
+       the pair keeps about 0.25 V across it.
+     - stability_x1, x2, vcm and stability_mirror after the change: 60.2, 67.4, 78.7 and 66.5 degrees worst (all at fast).
+   * - D3
+     - The trim-centring budget did not close at either end.
+     - misses trim_margin at slow or fast
+     - The typical crossing sits at code 13, the gates are 1.5 times wider than the first cut
+       (6 % of their segment at tt, 16 % at slow), and the fast end lost the copy lead of D1.
+     - trim_margin 4 worst (slow), codes 4 at slow, 13 at tt and 23 at fast. Over the 10 mismatch samples at slow and fast
+       (schematic) the codes stay within 3 to 24. trim_bank's own row, R at code 31 over R at
+       code 0, 1.706 worst (slow) against at least 1.70 (signoff/trim_bank.toml).
+   * - D4
+     - The pair's well was planned as shared with the tail, which forward-biases the tail or
+       fails LVS.
+     - blocks LVS
+     - The pair and its cascodes sit in their own N-well tied to TAIL, 3 um from the VDD well
+       with a substrate tie strip between.
+     - signoff/ccii_do.toml: DRC and LVS pass.
+   * - D5
+     - The schematics were written by a program as parts lists.
+     - a designer can't read the circuit
+     - ccii_do, out_mirror, quad_bias and quad_cap are drawn by hand in xschem, trim_bank's
+       regular array is typed out by xschem/trim_bank.py, and the device lists and the writer
+       are gone.
+     - Each drawn netlist was compared once, device by device and net by net, with the first
+       cut's netlist before any circuit change (equal up to internal net names), and the tt
+       figures of every bench came out unchanged. LVS of the three drawn blocks.
+   * - D6
+     - The plan gave CI time for 2 cores.
+     - none
+     - The plan now states 8 cores.
+     - The closing note of each change gives the wall time of .ci/run and its cores.

@@ -93,19 +93,19 @@ limits the step, so the deck now lets ngspice choose it and takes 3 s for the sa
 Fast corner: gain at 20 MHz, THD and trim range
 -----------------------------------------------
 
-At the fast corner three rows are missed on the schematic: gain_high (1.266), thd (-29.9 dBc) and
-trim_margin (code 31). gain_high is also close at tt (1.119 against 1.12).
+In the first cut three rows were missed at the fast corner on the schematic: gain_high (1.266),
+thd (-29.9 dBc) and trim_margin (code 31). gain_high was also close at tt (1.119 against 1.12).
 
-The gain rises towards 20 MHz because each two-stage loop returns its compensation current into
+The gain rose towards 20 MHz because each two-stage loop returned its compensation current into
 the source of the load cascode, and that node is not a perfect ground. At 20 MHz the Z11 copy of
 Iin is 1.040 times Iin and the output mirror passes 1.045 times what reaches S (tt, code 15, gates
-near 5 %, from an AC run with 0 V sources in the Z outputs). The error grows with the compensation
-capacitor and falls with the load cascode's gm.
+near 5 %, from an AC run with 0 V sources in the Z outputs). The error grew with the compensation
+capacitor and fell with the load cascode's gm.
 
-Three variants of the cells now in the sources were simulated with the trim, thd, gain and
-stability benches at all three corners (the third without trim and thd). Each is recorded here as
-an attempt on these rows. None meets all of them, and each loses gain_high at tt, so the sources
-keep the first row of the table.
+Three variants of the first cut's cells were simulated with the trim, thd, gain and stability
+benches at all three corners (the third without trim and thd). Each is recorded here as an attempt
+on these rows. None met all of them, and each lost gain_high at tt, so the first cut kept the
+first row of the table.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ keep the first row of the table.
      - THD, dBc (tt, fast)
      - gain_max (tt, fast)
      - x1 margin, deg (fast)
-   * - sources now: VBN from a weak diode, gates near 10 %
+   * - first cut: VBN from a weak diode, gates near 10 %
      - 3, 14, 31
      - -50.3, -29.9
      - 1.119, 1.266
@@ -220,7 +220,15 @@ rest as schematics put 1.4 % of the rise on ccii_do and 1.0 % on trim_bank. ccii
 at 1.35 pF brought it to 1.119 but X1 kept only 47 degrees at fast. A nulling resistor in series
 with it (0.6 to 1.2 kOhm) took X1 below 35 degrees. The output mirror's capacitor alone at 1.2 pF
 gave 1.118, and with the mirror's S and IOUT branches at 60 uA as well it gives 1.116 with 65
-degrees in the mirror loop, which the sources now use (supply current 712 uA at tt).
+degrees in the mirror loop, which the sources now use (supply current 712 uA at tt). Shorter G and
+D2 routes in ccii_do's layout then brought the fast corner to 1.111.
+
+The crossing runs (doc/crossings.rst) found the gain highest at fast transistors and passives,
+85 C and 1.08 V: 1.1216 against 1.12. The output mirror's capacitor at 1.0 pF gave 1.1199 with the
+mirror loop at 57 degrees at fast, and at 0.85 pF 1.1183 with 49 degrees. Neither keeps the 60
+degrees the loops are designed for, so the sources keep 1.2 pF, and the own row
+gain_high_low_supply, which holds this crossing to the specification's 1.12, stands in
+signoff/pending with these three attempts.
 
 Trim gates and the slow end of the range
 ----------------------------------------

@@ -14,9 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from morrow_quad import measure
 from morrow_quad.search import read_table
 
-RUNS = Path("build/signoff/morrow_quad/spec")
+RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/morrow_quad/spec")
 CORNERS = ("slow", "tt", "fast")
-NOTE = "schematic, signoff run signoff/morrow_quad.toml"
+NOTE = "core extracted, signoff run signoff/morrow_quad.toml"
 
 
 def save(figure, name):

@@ -1,0 +1,74 @@
+Crossings
+=========
+
+The sign-off corners put slow transistors with high-value passives and fast transistors with
+low-value passives. The specification's ranges also allow the combinations below, so before the
+corners counted as closed we ran each bench once at each of them. The configuration is
+crossings/morrow_quad.toml, which includes signoff/morrow_quad.toml and adds the crossings as
+corners. It lives outside signoff/, so CI leaves it out.
+
+=============  =========  =======  ======  ========  ====
+crossing       process    supply   temp    passives  iref
+=============  =========  =======  ======  ========  ====
+slow           ss         1.08 V   -40 C   wcs       9 uA
+fast_hot_low   ff         1.08 V   85 C    bcs       11 uA
+ss_bcs         ss         1.2 V    27 C    bcs       10 uA
+ff_wcs         ff         1.2 V    27 C    wcs       10 uA
+fs             fs         1.2 V    27 C    typical   10 uA
+sf             sf         1.2 V    27 C    typical   10 uA
+=============  =========  =======  ======  ========  ====
+
+The slow crossing (slow and cold) is the sign-off's slow corner. The figures below come from one
+run of ``make crossings`` on the final design, with ccii_do, trim_bank and quad_cap extracted and
+quad_bias and out_mirror as schematics, and no mismatch. The cascode headroom comes from ``make
+cascode``, on the schematic. Each run's full output is in build/crossings/ after ``make
+crossings``.
+
+Results
+-------
+
+=========================  ======  ============  ======  ======  ======  ======
+figure                     slow    fast_hot_low  ss_bcs  ff_wcs  fs      sf
+=========================  ======  ============  ======  ======  ======  ======
+code (margin)              4 (4)   22 (9)        23 (8)  5 (5)   13      13
+phase at the code, deg     -90.37  -89.70        -89.96  -90.61  -90.59  -90.61
+largest step, deg          1.59    1.52          1.57    1.72    1.69    1.66
+function, deg              -90.37  -89.70        -89.96  -90.61  -90.59  -90.61
+gain, lowest               0.986   0.971         0.982   0.983   0.982   0.982
+gain, highest              1.094   **1.122**     1.115   1.095   1.102   1.104
+THD, dBc                   -50.9   -44.4         -45.0   -61.5   -57.2   -58.8
+wake error, %              <1e-5   <1e-5         <1e-5   <1e-5   <1e-5   <1e-5
+margin X1, deg             77.7    61.2          63.9    74.5    70.9    69.2
+margin X2, deg             80.0    68.4          70.2    77.4    74.9    73.6
+margin VCM, deg            84.6    81.1          78.4    83.5    81.1    80.8
+margin mirror, deg         83.1    67.5          71.5    80.1    77.4    76.1
+power-down at 85 C, uA     0.024   0.228         0.026   0.242   0.121   0.060
+X2 against VCM, mV         0.43    0.06          0.25    0.13    0.18    0.23
+ccii_do Iz1/Ix at 5 MHz    1.0028  1.0015        1.0027  1.0014  1.0022  1.0017
+trim_bank R31/R0           1.706   1.842         1.855   1.898   1.891   1.870
+quad_cap C, pF             5.59    4.58          4.58    5.59    5.09    5.09
+cascode DC margin, mV      65      **25**        **47**  96      69      56
+node A cascode peak, mV    -11     -47           -27     21      -7      -4
+=========================  ======  ============  ======  ======  ======  ======
+
+The wake error stands for both wake rows: the amplitude error is under 1e-5 % and the crossing
+error under 0.001 ps everywhere.
+
+Misses
+------
+
+gain_high at fast_hot_low reads 1.1216 against 1.12. This case is kept as the own row
+gain_high_low_supply in signoff/morrow_quad.toml (the fast corner at 1.08 V), which stands in
+signoff/pending with three recorded attempts (doc/failures.rst, "Gain at 20 MHz on the extracted
+core"). ``make crossings`` exits 0 and records this miss in build/crossings/gain.fast_hot_low.log
+with exit status 1, because the row is missed at that corner.
+
+The cascode headroom budget (50 mV above Vdsat) is missed in DC by the branch cascodes at
+fast_hot_low (25 mV) and ss_bcs (47 mV), and the node A cascode runs near or below Vdsat at its
+low peak at most corners (doc/failures.rst, "Node A cascode at the signal peak"). These are budget
+figures of ours, not rows of the specification, and every row they protect (thd, gain, phase) is
+met at those crossings, with THD at -44.4 and -45.0 dBc against -40 dBc.
+
+In the first run of the crossings, before VCM got its own 2 pF, the function bench at ff_wcs read
+-62 degrees: the output mirror fell into a limit cycle after wake-up. That failure and its fix are
+in doc/failures.rst ("Output mirror limit cycle through the shared lines").

@@ -14,8 +14,8 @@ second-generation current conveyors, a resistor and a grounded capacitor):
 At 5 MHz the section sits at its pole, where the phase is exactly -90 degrees, so the whole job is
 to hold RC at 31.8 ns. A 5-bit trim of R (0.7 R at code 0 to 1.4 R at code 31) does that, and the
 code is chosen for each part. The resistor units give exactly 0.7 R at code 0 and 1.4 R at code 31.
-The on gates add about 10 % of each shorted segment at tt, so the real span is narrower, most of
-all at the slow corner.
+The on gates add about 6 % of each shorted segment at tt and 16 % at the slow corner, so the real
+span is a little narrower. The typical part picks code 13, the slow corner 4 and the fast corner 23.
 
 ```
                  ccii_do 1                                    ccii_do 2
@@ -29,24 +29,25 @@ all at the slow corner.
                          quad_cap [ C ]            +--+-- S ---> out_mirror ---> IOUT
                                  |
                                 VSS
-  quad_bias: IREF and PD in; VBN, VBP, VBPC and VCM out (VCM from a flipped-voltage follower)
+  quad_bias: IREF and PD in; VBN, VBP, VBPC, VBPL and VCM out (VCM from a flipped-voltage follower)
 ```
 
 ## Blocks
 
-| cell | what it does | source |
-| --- | --- | --- |
-| ccii_do | two-stage follower from Y to X (PMOS pair, cascode compensation) with cascoded X and Z branches at 40 uA | cells/ccii_do.cir |
-| trim_bank | fixed 0.7 R at node A, five binary segments at the X2 end, each shorted by a gate scaled with its weight | cells/trim_bank.py (types out cells/trim_bank.cir) |
-| quad_cap | C, four 1.27 pF MIM units | cells/quad_cap.cir |
-| quad_bias | reference mirror, bias lines with decoupling, VCM near 0.40 V, power-down clamps and the switch that opens IREF | cells/quad_bias.cir |
-| out_mirror | holds S at VCM and copies the net current at S to IOUT | cells/out_mirror.cir |
-| morrow_quad | the macro, hand-written SPICE | spice/morrow_quad.spice |
+| cell | what it does | design entry | layout |
+| --- | --- | --- | --- |
+| ccii_do | two-stage follower from Y to X: PMOS pair with PMOS cascodes in its own well, plain NMOS mirror load, cascode compensation into the pair cascode's source, cascoded X and Z branches at 40 uA | xschem/ccii_do.sch | layout/ccii_do.tcl |
+| trim_bank | fixed 0.7 R at node A, five binary segments at the X2 end, each shorted by a gate scaled with its weight | xschem/trim_bank.sch, typed out by xschem/trim_bank.py | layout/trim_bank.tcl |
+| quad_cap | C, four 1.27 pF MIM units | xschem/quad_cap.sch | layout/quad_cap.tcl |
+| quad_bias | reference mirror, cascode lines from replicas of the stacks they bias, VCM near 0.40 V with VBPL a quarter of it, power-down clamps and the switch that opens IREF | xschem/quad_bias.sch | none |
+| out_mirror | holds S at VCM with the conveyor's loop and copies the net current at S to IOUT through 60 uA branches | xschem/out_mirror.sch | none |
+| morrow_quad | the macro, hand-written SPICE | spice/morrow_quad.spice | none |
 
-The device lists in cells/ are the design entry, with the reason for each size beside the device.
-xschem/generate.py draws them as xschem schematics (xschem/*.sch, generated and committed), and
-`make netlist` netlists those schematics with xschem into build/. Estimated wire loads sit in the
-schematics until the blocks are drawn.
+The schematics are the design entry, with the reason for each size beside the device, and `make
+netlist` netlists them with xschem into build/. Each layout script places the kit's device
+generators in Magic and `make layout` writes build/layout/CELL.gds. quad_bias and out_mirror keep
+their estimated wire loads, while the drawn blocks are simulated from their extracted netlists
+(capacitance only).
 
 | pin | direction | description |
 | --- | --- | --- |
@@ -59,36 +60,58 @@ schematics until the blocks are drawn.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from one run of
-`signoff run signoff/morrow_quad.toml`. Every bench uses the surroundings in tb/surroundings.spice:
-the excitation with 1 MOhm and 1 pF, a 1 kOhm load to VDD/2 with 0.5 pF, and the reference as a PMOS
-mirror from VDD. Figures after trim use the code that the trim search chose at that corner.
+Every figure below comes from one run of `signoff run signoff/morrow_quad.toml` with ccii_do,
+trim_bank and quad_cap extracted from their layouts and quad_bias and out_mirror as schematics.
+signoff marks each row "on the schematic" because two blocks have no layout. Every bench uses the
+surroundings in tb/surroundings.spice: the excitation with 1 MOhm and 1 pF, a 1 kOhm load to VDD/2
+with 0.5 pF, and the reference as a PMOS mirror from VDD. Figures after trim use the code that the
+trim search chose at that corner or sample.
 
-| row | limit | tt | worst corner | status |
-| --- | --- | --- | --- | --- |
-| function, phase of Iout against Iin after wake-up | -93 to -87 deg | -89.96 | -89.45 (fast) | met |
-| phase at the chosen code | -93 to -87 deg | -89.96 | -89.45 (fast) | met |
-| phase, 10 mismatch samples at tt | -93 to -87 deg | -90.55 to -89.48 | | met |
-| gain, lowest from 0.5 to 20 MHz | at least 0.89 | 0.985 | 0.978 (fast) | met |
-| gain, highest from 0.5 to 20 MHz | at most 1.12 | 1.119 | 1.266 (fast) | missed at fast |
-| THD at 5 MHz, 20 uA peak | below -40 dBc | -50.3 | -29.9 (fast) | missed at fast |
-| active supply current | at most 800 uA | 663 | | met |
-| power-down current at 85 C | at most 2 uA | 0.069 | 0.236 (fast) | met |
-| wake-up amplitude error 2 us after PD falls | at most 5 % | below 0.001 | | met |
-| wake-up crossing error 2 us after PD falls | at most 3 ns | below 0.001 | | met |
-| largest step between adjacent codes | at most 2.5 deg | 1.57 | 1.60 (mismatch) | met |
-| chosen code from the nearer end | at least 2 | 14 | 0 (fast) | missed at fast |
-| phase margin, X1, X2, VCM and S loops | at least 45 deg | 83, 85, 89, 93 | 58 (X1, fast) | met |
-| phase with the 27 C code held, -40 to 85 C (stretch) | within 6 deg | 1.75 | 4.75 (fast) | met |
-| output resistance at 1 MHz (stretch) | at least 100 kOhm | 641 | 639 (slow) | met |
-| node A resistance over R (own row) | at least 30 | 92 | 87 (fast) | met |
-| X1, X2 and S against VCM in DC (own rows) | within 20 mV | 0.04 | 0.15 (fast) | met |
+| row | limit | tt | slow | fast | status |
+| --- | --- | --- | --- | --- | --- |
+| function, phase of Iout against Iin after wake-up | -93 to -87 deg | -90.63 | -90.37 | -90.28 | met |
+| phase at the chosen code | -93 to -87 deg | -90.63 | -90.37 | -90.28 | met |
+| phase, 10 mismatch samples at tt | -93 to -87 deg | -90.63 to -89.46 | | | met |
+| gain, lowest from 0.5 to 20 MHz | at least 0.89 | 0.982 | 0.986 | 0.979 | met |
+| gain, highest from 0.5 to 20 MHz | at most 1.12 | 1.102 | 1.094 | 1.111 | met |
+| gain, highest, fast corner at 1.08 V (own row from the crossings) | at most 1.12 | | | 1.1216 | missed, pending |
+| THD at 5 MHz, 20 uA peak | below -40 dBc | -57.9 | -50.9 | -49.1 | met |
+| active supply current | at most 800 uA | 712 | | | met |
+| power-down current at 85 C | at most 2 uA | 0.078 | 0.024 | 0.271 | met |
+| wake-up amplitude error 2 us after PD falls | at most 5 % | below 0.001 | below 0.001 | below 0.001 | met |
+| wake-up crossing error 2 us after PD falls | at most 3 ns | below 0.001 | below 0.001 | below 0.001 | met |
+| largest step between adjacent codes | at most 2.5 deg | 1.67 | 1.59 | 1.60 | met |
+| largest step, 10 mismatch samples at tt | at most 2.5 deg | 1.65 to 1.70 | | | met |
+| chosen code from the nearer end | at least 2 | 13 | 4 | 8 | met |
+| phase margin, X1 loop | at least 45 deg | 70.2 | 77.7 | 60.2 | met |
+| phase margin, X2 loop | at least 45 deg | 74.4 | 80.0 | 67.4 | met |
+| phase margin, VCM follower | at least 45 deg | 80.8 | 84.6 | 78.7 | met |
+| phase with the 27 C code held, -40 to 85 C (stretch) | within 6 deg | 1.29 | 0.96 | 0.88 | met |
+| output resistance at 1 MHz (stretch) | at least 100 kOhm | 376 | 434 | 340 | met |
+| phase margin, output mirror loop (own row) | at least 45 deg | 76.9 | 83.1 | 66.5 | met |
+| node A resistance over R (own row) | at least 30 | 87 | 102 | 75 | met |
+| X1, X2 and S against VCM in DC (own rows) | within 20 mV | 0.20 | 0.43 | 0.18 | met |
 
-The rows missed at the fast corner, the Verilog-A model, the control logic, the layout and the
-datasheet stand in signoff/pending with their reasons. doc/failures.rst keeps each design failure
-met so far with its cause and fix, and doc/design_review.rst the review of the plan. The plots in
-doc/ (phase against code, gain, and a burst at tt) are written by doc/plot_curves.py from the same
-run.
+The drawn blocks are signed off alone by signoff/ccii_do.toml, signoff/trim_bank.toml and
+signoff/quad_cap.toml: DRC and LVS clean, and one electrical row each on the extracted netlist.
+
+| block | area | row | tt | slow | fast | own rule checks (LU.b, wide metal) |
+| --- | --- | --- | --- | --- | --- | --- |
+| ccii_do | 6589 um2 | Iz1/Ix at 5 MHz, 0.98 to 1.02 | 1.0019 | 1.0028 | 1.0014 | 0, 0 |
+| trim_bank | 5873 um2 | R at code 31 over R at code 0, 1.70 to 2.05 | 1.881 | 1.706 | 1.918 | 0, 0 |
+| quad_cap | 4965 um2 | C at 5 MHz, 4.5 to 5.8 pF | 5.09 | 5.59 | 4.58 | 0, 0 |
+
+![ccii_do](doc/ccii_do_layout.png)
+![trim_bank](doc/trim_bank_layout.png)
+![quad_cap](doc/quad_cap_layout.png)
+
+The own row for the fast corner at 1.08 V was added after the crossing runs and comes from
+`signoff sim signoff/morrow_quad.toml gain --corner fast`. It misses by 0.2 % and stands in
+signoff/pending with three recorded attempts, as do the Verilog-A model, the control logic and the
+datasheet with their reasons. doc/crossings.rst records the runs at the crossings of the specification's ranges,
+doc/failures.rst keeps each design failure met so far with its cause and fix, and
+doc/design_review.rst the review of the plan. The plots in doc/ (phase against code, gain, and a
+burst at tt) are written by `python3 doc/plot_curves.py` from the same run's folder.
 
 ## Use
 
@@ -97,13 +120,15 @@ the typical corner:
 
     make function
 
-The tests: the measurement code's pytest cases, the schematic checks, and the sign-off of every
-configuration in signoff/:
+The tests: the measurement code's and the layout rule script's pytest cases, and the sign-off of
+every configuration in signoff/:
 
     make check
 
-Both need ngspice, xschem, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy and pytest, and
-`signoff`, the project's sign-off tool. `signoff run` prints a verdict as its last line, and only
-SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN, which
-`make check` accepts and CI prints, and SIGNOFF FAIL stops it. `make devices` prints the kit's
-thresholds at tt and at ss, -40 C and 1.08 V, which the design follows.
+Both need ngspice, xschem, Magic, netgen, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy,
+pytest and klayout, and `signoff`, the project's sign-off tool. `signoff run` prints a verdict as
+its last line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict
+is SIGNOFF OPEN, which `make check` accepts and CI prints, and SIGNOFF FAIL stops it. `make layout`
+draws the three blocks, `make crossings` runs the benches at the crossings of the ranges (outside
+CI, about 15 minutes on 8 cores), `make cascode` prints the headroom of every cascode on the
+schematic, and `make devices` prints the kit's thresholds at tt and at ss, -40 C and 1.08 V.
