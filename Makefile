@@ -34,7 +34,7 @@ $(BUILD) $(HOME)/.xschem:
 # Design checks and sign-off
 .PHONY: function test signoff check devices
 
-function: netlist
+function: netlist layout
 	signoff sim signoff/morrow_quad.toml function --corner tt
 
 test: netlist
