@@ -118,10 +118,10 @@ Second round
        replicas of the cascodes they drive (doc/failures.rst, "Load cascodes in triode at the
        fast corner").
      - gain_high 1.111 worst (fast), thd -49.1 dBc worst (fast), trim_margin 4 worst (slow).
-       ccii_do's own row Iz1/Ix at 5 MHz stays within 1.0028 (signoff/ccii_do.toml).
+       ccii_do's own row Iz1/Ix at 5 MHz reads 1.0014 to 1.0028 (signoff/ccii_do.toml).
        ``make cascode`` (schematic) shows every cascode at least 50 mV above Vdsat in DC at
-       tt, slow and fast, and the node A cascode near Vdsat at the low peak of its swing
-       (doc/failures.rst). The crossing runs are in doc/crossings.rst.
+       tt, slow and fast, and the node A cascode 5 to 11 mV below Vdsat at the low peak of its
+       swing (doc/failures.rst). The crossing runs are in doc/crossings.rst.
    * - D2
      - A rule asking both devices under G to saturate can't be met at fast, where G is 0.30 V.
      - forces an impossible design

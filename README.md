@@ -130,5 +130,5 @@ pytest and klayout, and `signoff`, the project's sign-off tool. `signoff run` pr
 its last line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict
 is SIGNOFF OPEN, which `make check` accepts and CI prints, and SIGNOFF FAIL stops it. `make layout`
 draws the three blocks, `make crossings` runs the benches at the crossings of the ranges (outside
-CI, about 15 minutes on 8 cores), `make cascode` prints the headroom of every cascode on the
+CI, about 6 minutes on 8 cores), `make cascode` prints the headroom of every cascode on the
 schematic, and `make devices` prints the kit's thresholds at tt and at ss, -40 C and 1.08 V.
