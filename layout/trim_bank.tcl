@@ -32,9 +32,9 @@ set pitch 4.3
 set apart 0.6
 set unit_top 2.66
 set fixed_bottom -30.0
-set low_head {0.005 0.375}
-set high_head {2.285 2.655}
-set fixed_head {-29.995 -29.625}
+set low_head {0.045 0.335}
+set high_head {2.325 2.615}
+set fixed_head {-29.955 -29.665}
 
 # Gate rows
 set nmos_y -3.87
@@ -52,17 +52,17 @@ proc slot {index} { return [expr {$index * $::pitch + ($index > 1 ? $::apart : 0
 
 foreach {index name} {0 rf1 1 rf2} {
     box values [slot $index]um ${fixed_bottom}um [slot $index]um ${fixed_bottom}um
-    magic::gencell sg13g2::rppd $name w 4 l 31.8 bar 0 guard 0 doports 0
+    magic::gencell sg13g2::rppd $name w 4 l 31.8 bar 0 guard 0 vias 0 doports 0
 }
 for {set index 2} {$index <= 34} {incr index} {
     box values [slot $index]um 0um [slot $index]um 0um
-    magic::gencell sg13g2::rppd unit$index w 4 l 1.8 bar 0 guard 0 doports 0
+    magic::gencell sg13g2::rppd unit$index w 4 l 1.8 bar 0 guard 0 vias 0 doports 0
 }
 
-# Metal2 straps between neighbouring heads
+# Metal1 straps across the gaps between neighbouring heads
 proc strap {index head} {
     lassign $head bottom top
-    rect m2 [expr {[slot $index] + 2}] $bottom [expr {[slot [expr {$index + 1}]] + 2}] $top
+    rect m1 [expr {[slot $index] + 3.9}] $bottom [expr {[slot [expr {$index + 1}]] + 0.1}] $top
 }
 
 strap 0 $fixed_head
@@ -75,7 +75,7 @@ strap 33 $high_head
 
 # Dummies shorted across, onto N5 and B
 foreach index {2 34} {
-    rect m2 [expr {[slot $index] + 1.8}] 0.005 [expr {[slot $index] + 2.2}] 2.655
+    rect m1 [expr {[slot $index] + 1.8}] [lindex $low_head 0] [expr {[slot $index] + 2.2}] [lindex $high_head 1]
 }
 
 # Transmission gates and inverters, LSB widest
@@ -88,13 +88,18 @@ set gates {
     0 147.0 48 4 8
 }
 
-# Node drops in the array's bottom heads, N5 down to N1, and B taken to the right
-set drop(5) 16.0
-set drop(4) 80.0
-set drop(3) 113.0
-set drop(2) 129.9
-set drop(1) 146.2
-set drop(0) 174.6
+# Node drops on the bottom straps, N5 down to N1, and B on the right dummy's short
+# The heads are all contact, so the via stacks stand in the gaps between heads.
+foreach {node index} {5 2 4 18 3 26 2 30 1 32} {
+    set drop($node) [expr {[slot $index] + 4.15}]
+    set drop_y($node) 0.19
+}
+set drop(0) [expr {[slot 34] + 2}]
+set drop_y(0) 0.7
+
+# Metal5 tracks under the array: N5 to N1 in pieces that meet at the gates, B below them
+set track -0.8
+set b_track -1.4
 
 proc stripe {left index} { return [expr {$left + 0.15 + 0.51 * $index}] }
 proc finger {left index} { return [expr {$left + 0.405 + 0.51 * $index}] }
@@ -105,16 +110,19 @@ proc gate_bar {left fingers y} {
         [expr {[finger $left [expr {$fingers - 1}]] + 0.25}] [expr {$y + 0.105}]
 }
 
-# Metal3 bar on the even (high) or odd (low) stripes, out to the node drops
-proc node_bars {left fingers y from to} {
+# Metal3 bars on the even (high) and odd (low) stripes, the odd one at least out to the column at x_low
+proc node_bars {left fingers y x_low} {
     set last [expr {$fingers - $fingers % 2}]
-    rect m3 [expr {$from - 0.3}] [expr {$y + 0.35}] [expr {[stripe $left $last] + 0.15}] [expr {$y + 0.85}]
-    rect m3 [expr {[stripe $left 1] - 0.15}] [expr {$y - 0.85}] [expr {$to + 0.3}] [expr {$y - 0.35}]
+    set right [expr {max([stripe $left [expr {$fingers - 1 + $fingers % 2}]], $x_low)}]
+    set end [expr {max([stripe $left $last] + 0.15, [stripe $left 0] + 0.35)}]
+    rect m3 [expr {[stripe $left 0] - 0.15}] [expr {$y + 0.45}] $end [expr {$y + 0.75}]
+    rect m3 [expr {[stripe $left 1] - 0.15}] [expr {$y - 0.75}] \
+        [expr {max($right + 0.15, [stripe $left 1] + 0.35)}] [expr {$y - 0.45}]
     for {set index 0} {$index <= $fingers} {incr index} {
         via via2 [stripe $left $index] [expr {$index % 2 ? $y - 0.6 : $y + 0.6}]
     }
-    via via3 $from [expr {$y + 0.6}]
-    via via3 $to [expr {$y - 0.6}]
+    via via3 [stripe $left 0] [expr {$y + 0.6}]
+    via via3 $x_low [expr {$y - 0.6}]
 }
 
 foreach {bit column nmos_fingers pmos_width pmos_fingers} $gates {
@@ -123,8 +131,8 @@ foreach {bit column nmos_fingers pmos_width pmos_fingers} $gates {
     set drain [expr {$inverter - 0.255}]
     set source [expr {$inverter + 0.255}]
     set left [expr {$column + 2.6}]
-    set from $drop([expr {$bit + 1}])
-    set to $drop($bit)
+    set high_x($bit) [stripe $left 0]
+    set low_x($bit) [stripe $left [expr {$bit == 0 ? 3 : $nmos_fingers - 1 + $nmos_fingers % 2}]]
 
     # Devices
     device min$bit sg13_lv_nmos $inverter $nmos_y w 1 l 0.13 nf 1 viagate 0 doports 0
@@ -140,9 +148,26 @@ foreach {bit column nmos_fingers pmos_width pmos_fingers} $gates {
     gate_bar $left $nmos_fingers [expr {$nmos_y + 2.22}]
     gate_bar $left $pmos_fingers [expr {$pmos_y - $pmos_width / 2.0 - 0.22}]
 
-    # Source and drain nodes
-    node_bars $left $nmos_fingers $nmos_y $from $to
-    node_bars $left $pmos_fingers $pmos_y $from $to
+    # Source and drain nodes, joined up to the tracks by one Metal4 column each
+    node_bars $left $nmos_fingers $nmos_y $low_x($bit)
+    set x $high_x($bit)
+    rect m4 [expr {$x - 0.15}] [expr {$pmos_y + 0.45}] [expr {$x + 0.15}] [expr {$track + 0.15}]
+    via via4 $x $track
+    set x $low_x($bit)
+    set top [expr {$bit == 0 ? $b_track : $track}]
+
+    # The low column stops at the NMOS when the PMOS is narrower, and a second one joins the two low bars
+    set link [stripe $left [expr {$pmos_fingers - 1 + $pmos_fingers % 2}]]
+    if {$link >= $x} {
+        node_bars $left $pmos_fingers $pmos_y $x
+        rect m4 [expr {$x - 0.15}] [expr {$pmos_y - 0.75}] [expr {$x + 0.15}] [expr {$top + 0.15}]
+    } else {
+        node_bars $left $pmos_fingers $pmos_y $link
+        rect m4 [expr {$x - 0.15}] [expr {$nmos_y - 0.75}] [expr {$x + 0.15}] [expr {$top + 0.15}]
+        rect m4 [expr {$link - 0.15}] [expr {$pmos_y - 0.75}] [expr {$link + 0.15}] [expr {$nmos_y - 0.45}]
+        via via3 $link [expr {$nmos_y - 0.6}]
+    }
+    via via4 $x $top
 
     # TRIM input down to the pin
     rect m2 $column $pin_bottom [expr {$column + 0.3}] [expr {$nmos_y - 0.5}]
@@ -171,22 +196,32 @@ foreach {bit column nmos_fingers pmos_width pmos_fingers} $gates {
     via via1 $source [expr {[lindex $vdd_rail 0] + 0.35}]
 }
 
-# Node drops: a via stack on the head, then Metal4 down to the lowest bar
-foreach node {5 4 3 2 1} {
+# Node drops: a via stack on the head, then Metal4 down to the track
+foreach node {5 4 3 2 1 0} {
     set x $drop($node)
-    rect m3 [expr {$x - 0.18}] -0.09 [expr {$x + 0.18}] 0.37
-    via via2 $x 0.19
-    via via3 $x 0.19
-    rect m4 [expr {$x - 0.15}] [expr {$pmos_y - 0.9}] [expr {$x + 0.15}] 0.37
+    set y [expr {$node == 0 ? $b_track : $track}]
+    set head $drop_y($node)
+    foreach layer {m2 m3} {
+        rect $layer [expr {$x - 0.18}] [expr {$head - 0.28}] [expr {$x + 0.18}] [expr {$head + 0.18}]
+    }
+    foreach layer {via1 via2 via3} {
+        via $layer $x $head
+    }
+    rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$head + 0.18}]
+    via via4 $x $y
 }
 
-# B from the dummy's head, along the gap over the gates
-set x $drop(0)
-rect m3 148.0 -0.88 [expr {$x + 0.3}] -0.52
-rect m3 148.0 -0.88 148.36 0.37
-via via2 148.18 0.19
-via via3 $x -0.7
-rect m4 [expr {$x - 0.15}] [expr {$pmos_y - 0.9}] [expr {$x + 0.15}] -0.47
+# Track pieces, each over its node's drop and the two gate columns
+proc track_piece {y points} {
+    set left [tcl::mathfunc::min {*}$points]
+    set right [tcl::mathfunc::max {*}$points]
+    rect m5 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+}
+track_piece $track [list $drop(5) $high_x(4)]
+foreach node {4 3 2 1} {
+    track_piece $track [list $drop($node) $low_x($node) $high_x([expr {$node - 1}])]
+}
+track_piece $b_track [list $drop(0) $low_x(0)]
 
 # Supply rails, VSS out to the tie strip at the A end
 rect m1 -1.6 [lindex $vss_rail 0] $row_right [lindex $vss_rail 1]
@@ -207,12 +242,12 @@ rect psd -1.6 $fixed_bottom -1.0 $unit_top
 rect psc -1.5 [expr {$fixed_bottom + 0.1}] -1.1 [expr {$unit_top - 0.1}]
 
 # Ports
-rect m2 0.07 [lindex $high_head 0] 3.93 [lindex $high_head 1]
-box values 1um 2.3um 3um 2.64um
-label A c m2
+rect m1 0.07 [lindex $high_head 0] 3.93 [lindex $high_head 1]
+box values 1um [lindex $high_head 0]um 3um [lindex $high_head 1]um
+label A c m1
 port make 1
-box values [expr {$drop(0) - 0.15}]um -0.88um [expr {$drop(0) + 0.3}]um -0.52um
-label B c m3
+box values [expr {$drop(0) + 0.3}]um [expr {$b_track - 0.15}]um [expr {$drop(0) + 1.2}]um [expr {$b_track + 0.15}]um
+label B c m5
 port make 2
 foreach {bit column nmos_fingers pmos_width pmos_fingers} $gates {
     box values ${column}um ${pin_bottom}um [expr {$column + 0.3}]um [expr {$pin_bottom + 0.4}]um

@@ -19,7 +19,7 @@ resonance near 100 MHz} 840 376 0 0 0.2 0.2 {}
 T {plain mirror at the sinks' density,
 so D2 sits at G's level with no
 device stacked under G} 775 526 0 0 0.2 0.2 {}
-T {1.2 pF, for less gain
+T {1.1 pF, for less gain
 peaking at 20 MHz with
 the 60 uA branches} 1045 306 0 0 0.2 0.2 {}
 T {60 uA bias, so the
@@ -220,8 +220,8 @@ model=sg13_lv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l1 sig_type=std_logic lab=VBPL}
 C {sg13g2_pr/cap_cmim.sym} 950 330 0 0 {name=CC
-w=2.8e-05
-l=2.8e-05
+w=2.7e-05
+l=2.7e-05
 model=cap_cmim
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1230 550 0 0 {name=MSN
