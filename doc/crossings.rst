@@ -19,8 +19,8 @@ sf             sf         1.2 V    27 C    typical   10 uA
 =============  =========  =======  ======  ========  ====
 
 The slow crossing (slow and cold) is the sign-off's slow corner. The figures below come from one
-run of ``make crossings`` on the final design, with ccii_do, trim_bank and quad_cap extracted and
-quad_bias and out_mirror as schematics, and no mismatch. The cascode headroom comes from ``make
+run of ``make crossings`` (6.5 minutes on 8 cores) on the final design, with ccii_do, trim_bank
+and quad_cap extracted and quad_bias and out_mirror as schematics, and no mismatch. The cascode headroom comes from ``make
 cascode``, on the schematic. Each run's full output is in build/crossings/ after ``make
 crossings``.
 
@@ -31,25 +31,30 @@ Results
 figure                     slow    fast_hot_low  ss_bcs  ff_wcs  fs      sf
 =========================  ======  ============  ======  ======  ======  ======
 code (margin)              4 (4)   22 (9)        23 (8)  5 (5)   13      13
-phase at the code, deg     -90.37  -89.70        -89.96  -90.61  -90.59  -90.61
-largest step, deg          1.59    1.52          1.57    1.72    1.69    1.66
-function, deg              -90.37  -89.70        -89.96  -90.61  -90.59  -90.61
+phase at the code, deg     -90.34  -89.65        -89.91  -90.57  -90.53  -90.55
+largest step, deg          1.59    1.52          1.57    1.72    1.68    1.65
+function, deg              -90.34  -89.65        -89.91  -90.57  -90.53  -90.55
 gain, lowest               0.986   0.971         0.982   0.983   0.982   0.982
-gain, highest              1.094   **1.122**     1.115   1.095   1.102   1.104
+gain, highest              1.093   1.119         1.113   1.093   1.100   1.102
+gain, highest at 1.08 V    1.093   1.119         1.124   1.096   1.106   1.107
 THD, dBc                   -50.9   -44.4         -45.0   -61.5   -57.2   -58.8
 wake error, %              <1e-5   <1e-5         <1e-5   <1e-5   <1e-5   <1e-5
 margin X1, deg             77.7    61.2          63.9    74.5    70.9    69.2
-margin X2, deg             80.0    68.4          70.2    77.4    74.9    73.6
+margin X2, deg             80.1    68.6          70.3    77.5    75.0    73.8
 margin VCM, deg            84.6    81.1          78.4    83.5    81.1    80.8
-margin mirror, deg         83.1    67.5          71.5    80.1    77.4    76.1
+margin mirror, deg         81.0    63.3          67.7    77.8    74.6    73.2
 power-down at 85 C, uA     0.024   0.228         0.026   0.242   0.121   0.060
 X2 against VCM, mV         0.43    0.06          0.25    0.13    0.18    0.23
 ccii_do Iz1/Ix at 5 MHz    1.0028  1.0015        1.0027  1.0014  1.0022  1.0017
 trim_bank R31/R0           1.706   1.842         1.855   1.898   1.891   1.870
 quad_cap C, pF             5.59    4.58          4.58    5.59    5.09    5.09
-cascode DC margin, mV      65      **25**        **47**  96      69      56
+cascode DC margin, mV      65      25            47      96      69      56
 node A cascode peak, mV    -11     -47           -27     21      -7      -4
 =========================  ======  ============  ======  ======  ======  ======
+
+The row "gain, highest at 1.08 V" comes from the own row gain_high_low_supply, which signoff also
+prints at each crossing with the supply moved to 1.08 V. At slow and fast_hot_low the supply is
+already 1.08 V.
 
 The wake error stands for both wake rows: the amplitude error is under 1e-5 % and the crossing
 error under 0.001 ps everywhere.
@@ -57,11 +62,14 @@ error under 0.001 ps everywhere.
 Misses
 ------
 
-gain_high at fast_hot_low reads 1.1216 against 1.12. This case is kept as the own row
-gain_high_low_supply in signoff/morrow_quad.toml (the fast corner at 1.08 V), which stands in
-signoff/pending with three recorded attempts (doc/failures.rst, "Gain at 20 MHz on the extracted
-core"). ``make crossings`` exits 0 and records this miss in build/crossings/gain.fast_hot_low.log
-with exit status 1, because the row is missed at that corner.
+The highest gain is at low supply. At fast_hot_low it first read 1.1216 against 1.12, so the case
+became the own row gain_high_low_supply in signoff/morrow_quad.toml (the fast corner at 1.08 V),
+and the design was mended until it read 1.1193 (doc/failures.rst, "Gain at 20 MHz on the extracted
+core"). The same row, printed at ss_bcs with the supply moved to 1.08 V, reads 1.1236. That
+combination (ss transistors, bcs passives, 27 C, 1.08 V) is allowed by the specification's ranges
+but is not one of the crossings above or a sign-off corner, and it stands in signoff/pending as
+crossing_gain_ss_bcs_low_supply. ``make crossings`` exits 0 and records this miss in
+build/crossings/gain.ss_bcs.log with exit status 1.
 
 The cascode headroom budget (50 mV above Vdsat) is missed in DC by the branch cascodes at
 fast_hot_low (25 mV) and ss_bcs (47 mV), and the node A cascode runs near or below Vdsat at its

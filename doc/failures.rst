@@ -207,9 +207,10 @@ gain_high. We tried three ways to lower it:
   fast.
 * Sinks twice as wide, for more gm: gain_high rose to 1.17 at tt, from the added capacitance at G.
 
-The sources keep 1.7 pF in ccii_do and 2.4 pF in out_mirror. gain_high is met at every corner
-(1.103 at fast) but only 0.2 % from the limit at the crossing of fast, 85 C and 1.08 V (1.118),
-and the budget's target of 1.05 is not reached.
+The sources kept 1.7 pF in ccii_do and 2.4 pF in out_mirror at this point (out_mirror's later went
+to 1.1 pF, in the next entry). gain_high was met at every corner
+(1.103 at fast, schematic) but only 0.2 % from the limit at the crossing of fast, 85 C and 1.08 V
+(1.118), and the budget's target of 1.05 is not reached.
 
 Gain at 20 MHz on the extracted core
 ------------------------------------
@@ -220,15 +221,18 @@ rest as schematics put 1.4 % of the rise on ccii_do and 1.0 % on trim_bank. ccii
 at 1.35 pF brought it to 1.119 but X1 kept only 47 degrees at fast. A nulling resistor in series
 with it (0.6 to 1.2 kOhm) took X1 below 35 degrees. The output mirror's capacitor alone at 1.2 pF
 gave 1.118, and with the mirror's S and IOUT branches at 60 uA as well it gives 1.116 with 65
-degrees in the mirror loop, which the sources now use (supply current 712 uA at tt). Shorter G and
+degrees in the mirror loop (supply current 712 uA at tt). The sources keep the 60 uA branches, and
+the capacitor went to 1.1 pF later, as below. Shorter G and
 D2 routes in ccii_do's layout then brought the fast corner to 1.111.
 
 The crossing runs (doc/crossings.rst) found the gain highest at fast transistors and passives,
-85 C and 1.08 V: 1.1216 against 1.12. The output mirror's capacitor at 1.0 pF gave 1.1199 with the
-mirror loop at 57 degrees at fast, and at 0.85 pF 1.1183 with 49 degrees. Neither keeps the 60
-degrees the loops are designed for, so the sources keep 1.2 pF, and the own row
-gain_high_low_supply, which holds this crossing to the specification's 1.12, stands in
-signoff/pending with these three attempts.
+85 C and 1.08 V: 1.1216 against 1.12. That case is now the own row gain_high_low_supply. The
+output mirror's capacitor at 1.0 pF gave 1.1199 with the mirror loop at 57 degrees at fast, and at
+0.85 pF 1.1183 with 49 degrees, both below the 60 degrees the loops are designed for. Two changes
+together mend it: trim_bank's taps moved to a Metal5 line with Metal1 straps between units, which
+cut the resistor chain's capacitance to the supplies from 72 to 54 fF (1.1201), and the mirror's
+capacitor at 1.1 pF, which keeps 62 degrees at fast (1.1193). The same row printed at ss
+transistors with bcs passives and 1.08 V reads 1.1236, and stands in signoff/pending.
 
 Trim gates and the slow end of the range
 ----------------------------------------
