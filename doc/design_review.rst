@@ -27,7 +27,7 @@ First round
      - misses gain_low and thd
      - Cascoded NMOS sinks and PMOS sources on every X and Z branch, C of 5.1 pF so that R is
        near 6.4 kOhm.
-     - Row node_a_resistance (zout bench): 75 R worst (fast). gain_low 0.979 worst (fast), thd -49.1 dBc worst (fast).
+     - Row node_a_resistance (zout bench): 75 R worst (fast). gain_low 0.979 worst (fast), thd -49.0 dBc worst (fast).
    * - R2
      - The transmission gates lose their overdrive at the slow corner, so segments return for
        part of each cycle.
@@ -47,7 +47,7 @@ First round
      - blocks three stability rows
      - FB port on ccii_do and out_mirror, VCMFB port on quad_bias, joined in the macro. The
        stability deck has its own copy of the wiring with a Tian probe in each of those nets.
-     - stability_x1, x2, vcm and the own row stability_mirror: 60.2, 67.4, 78.7 and 66.5 degrees worst (all at fast).
+     - stability_x1, x2, vcm and the own row stability_mirror: 60.2, 67.6, 78.7 and 62.0 degrees worst (all at fast).
    * - R5
      - The reference current keeps flowing in power-down.
      - misses powerdown_current
@@ -81,12 +81,12 @@ First round
        sample is one set of devices from the first AC point to the last transient.
      - An ngspice run of the first cut with the header of tt mismatch sample 3 gave the same
        phase before and after a reset, because the header's fixed seed draws the same devices
-       again. The search keeps to ``alter`` anyway. phase_mismatch -90.63 to -89.46 degrees over 10 samples.
+       again. The search keeps to ``alter`` anyway. phase_mismatch -90.57 to -89.40 degrees over 10 samples.
    * - C2
      - The loop that holds S at VCM has no break port and no stability check.
      - hides an unstable fourth loop
      - out_mirror has an FB port, joined to S in the macro and probed in the stability deck.
-     - Own row stability_mirror, at least 45 degrees: 66.5 degrees worst (fast).
+     - Own row stability_mirror, at least 45 degrees: 62.0 degrees worst (fast).
    * - C3
      - Nothing defines how a burst ends, so PD can stay low or READY stay high between bursts.
      - misses powerdown_current in use
@@ -117,7 +117,7 @@ Second round
        biased at a quarter of VCM, and the load is a plain mirror. VBN and VBPC come from
        replicas of the cascodes they drive (doc/failures.rst, "Load cascodes in triode at the
        fast corner").
-     - gain_high 1.111 worst (fast), thd -49.1 dBc worst (fast), trim_margin 4 worst (slow).
+     - gain_high 1.109 worst (fast), 1.119 at the fast corner with 1.08 V (own row), thd -49.0 dBc worst (fast), trim_margin 4 worst (slow).
        ccii_do's own row Iz1/Ix at 5 MHz reads 1.0014 to 1.0028 (signoff/ccii_do.toml).
        ``make cascode`` (schematic) shows every cascode at least 50 mV above Vdsat in DC at
        tt, slow and fast, and the node A cascode 5 to 11 mV below Vdsat at the low peak of its
@@ -127,7 +127,7 @@ Second round
      - forces an impossible design
      - Nothing is stacked under G any more, so the rule holds for every cascode device, and
        the pair keeps about 0.25 V across it.
-     - stability_x1, x2, vcm and stability_mirror after the change: 60.2, 67.4, 78.7 and 66.5 degrees worst (all at fast).
+     - stability_x1, x2, vcm and stability_mirror after the change: 60.2, 67.6, 78.7 and 62.0 degrees worst (all at fast).
    * - D3
      - The trim-centring budget did not close at either end.
      - misses trim_margin at slow or fast

@@ -69,26 +69,26 @@ trim search chose at that corner or sample.
 
 | row | limit | tt | slow | fast | status |
 | --- | --- | --- | --- | --- | --- |
-| function, phase of Iout against Iin after wake-up | -93 to -87 deg | -90.63 | -90.37 | -90.28 | met |
-| phase at the chosen code | -93 to -87 deg | -90.63 | -90.37 | -90.28 | met |
-| phase, 10 mismatch samples at tt | -93 to -87 deg | -90.63 to -89.46 | | | met |
+| function, phase of Iout against Iin after wake-up | -93 to -87 deg | -90.57 | -90.34 | -90.22 | met |
+| phase at the chosen code | -93 to -87 deg | -90.57 | -90.34 | -90.22 | met |
+| phase, 10 mismatch samples at tt | -93 to -87 deg | -90.57 to -89.40 | | | met |
 | gain, lowest from 0.5 to 20 MHz | at least 0.89 | 0.982 | 0.986 | 0.979 | met |
-| gain, highest from 0.5 to 20 MHz | at most 1.12 | 1.102 | 1.094 | 1.111 | met |
-| gain, highest, fast corner at 1.08 V (own row from the crossings) | at most 1.12 | | | 1.1216 | missed, pending |
-| THD at 5 MHz, 20 uA peak | below -40 dBc | -57.9 | -50.9 | -49.1 | met |
+| gain, highest from 0.5 to 20 MHz | at most 1.12 | 1.100 | 1.093 | 1.109 | met |
+| gain, highest, fast corner at 1.08 V (own row from the crossings) | at most 1.12 | | | 1.119 | met |
+| THD at 5 MHz, 20 uA peak | below -40 dBc | -57.9 | -50.9 | -49.0 | met |
 | active supply current | at most 800 uA | 712 | | | met |
 | power-down current at 85 C | at most 2 uA | 0.078 | 0.024 | 0.271 | met |
 | wake-up amplitude error 2 us after PD falls | at most 5 % | below 0.001 | below 0.001 | below 0.001 | met |
 | wake-up crossing error 2 us after PD falls | at most 3 ns | below 0.001 | below 0.001 | below 0.001 | met |
 | largest step between adjacent codes | at most 2.5 deg | 1.67 | 1.59 | 1.60 | met |
-| largest step, 10 mismatch samples at tt | at most 2.5 deg | 1.65 to 1.70 | | | met |
+| largest step, 10 mismatch samples at tt | at most 2.5 deg | 1.64 to 1.70 | | | met |
 | chosen code from the nearer end | at least 2 | 13 | 4 | 8 | met |
 | phase margin, X1 loop | at least 45 deg | 70.2 | 77.7 | 60.2 | met |
-| phase margin, X2 loop | at least 45 deg | 74.4 | 80.0 | 67.4 | met |
+| phase margin, X2 loop | at least 45 deg | 74.5 | 80.1 | 67.6 | met |
 | phase margin, VCM follower | at least 45 deg | 80.8 | 84.6 | 78.7 | met |
-| phase with the 27 C code held, -40 to 85 C (stretch) | within 6 deg | 1.29 | 0.96 | 0.88 | met |
+| phase with the 27 C code held, -40 to 85 C (stretch) | within 6 deg | 1.23 | 0.99 | 0.83 | met |
 | output resistance at 1 MHz (stretch) | at least 100 kOhm | 376 | 434 | 340 | met |
-| phase margin, output mirror loop (own row) | at least 45 deg | 76.9 | 83.1 | 66.5 | met |
+| phase margin, output mirror loop (own row) | at least 45 deg | 74.0 | 81.0 | 62.0 | met |
 | node A resistance over R (own row) | at least 30 | 87 | 102 | 75 | met |
 | X1, X2 and S against VCM in DC (own rows) | within 20 mV | 0.20 | 0.43 | 0.18 | met |
 
@@ -105,10 +105,10 @@ signoff/quad_cap.toml: DRC and LVS clean, and one electrical row each on the ext
 ![trim_bank](doc/trim_bank_layout.png)
 ![quad_cap](doc/quad_cap_layout.png)
 
-The own row for the fast corner at 1.08 V was added after the crossing runs and comes from
-`signoff sim signoff/morrow_quad.toml gain --corner fast`. It misses by 0.2 % and stands in
-signoff/pending with three recorded attempts, as do the Verilog-A model, the control logic and the
-datasheet with their reasons. doc/crossings.rst records the runs at the crossings of the specification's ranges,
+The own row for the fast corner at 1.08 V keeps the worst case that the crossing runs found.
+The same figure at ss transistors with bcs passives and 1.08 V, a combination outside the
+sign-off corners and the listed crossings, reads 1.124 and stands in signoff/pending with its
+attempts (doc/crossings.rst), as do the Verilog-A model, the control logic and the datasheet. doc/crossings.rst records the runs at the crossings of the specification's ranges,
 doc/failures.rst keeps each design failure met so far with its cause and fix, and
 doc/design_review.rst the review of the plan. The plots in doc/ (phase against code, gain, and a
 burst at tt) are written by `python3 doc/plot_curves.py` from the same run's folder.
