@@ -31,6 +31,16 @@ $(BUILD)/%.spice: $(SCHEMATIC_DIR)/%.sch xschem/xschemrc | $(BUILD) $(HOME)/.xsc
 $(BUILD) $(HOME)/.xschem:
 	mkdir -p $@
 
+# Verilog-A model of the macro
+OPENVAF ?= openvaf
+
+.PHONY: model
+
+model: $(BUILD)/morrow_quad.osdi
+
+$(BUILD)/morrow_quad.osdi: model/morrow_quad.va | $(BUILD)
+	$(OPENVAF) $< -o $@
+
 # Design checks and sign-off
 .PHONY: function test signoff check devices
 
@@ -44,7 +54,7 @@ devices:
 	bash tb/devices.sh
 
 # Every configuration in signoff/ but the included limits files, whole
-signoff: netlist layout
+signoff: netlist layout model
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log; \
@@ -101,3 +111,9 @@ crossings: netlist layout
 	      --out $(BUILD)/crossings/$$0.$$1 >$(BUILD)/crossings/$$0.$$1.log 2>&1; echo "exit $$? $$0 $$1" >>$(BUILD)/crossings/$$0.$$1.log'
 	@cat $(BUILD)/crossings/*.log >$(BUILD)/crossings/results.txt
 	@cat $(BUILD)/crossings/results.txt
+
+# quad_ctrl through the stock OpenROAD flow, outside signoff; the run is left in build/flow
+.PHONY: control_flow
+
+control_flow:
+	$(PYTHON) flow/control_flow.py

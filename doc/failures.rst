@@ -267,3 +267,24 @@ margin, with the DC margin of every other cascode, on the schematic at tt, fast 
 It is not a row of the sign-off configuration, because it probes devices by their schematic names,
 which the extracted netlists renumber.
 A higher VCM would give node A more room but takes it from the pair's tail at 1.08 V.
+
+Model pole from the bank's resistance alone
+-------------------------------------------
+
+The first model bench took R(code) as the real part of trim_bank's series impedance at 5 MHz and
+Rx2 as the real part of X2's impedance, with C and Cz12 from their own block runs. At tt the model
+read -89.54 degrees at code 13 where the transistors read -90.57, 1.03 degrees apart against the
+1.5 allowed (``signoff sim signoff/morrow_quad.toml model --corner tt``, core extracted). An AC run
+of the macro with sense sources at node A showed why: X2's impedance rises with frequency (97 +
+j57 Ohm at 5 MHz) and the bank's distributed capacitance makes its series part look inductive (+j63
+Ohm at code 13), so the low-pass branch lags by 45.5 degrees at the pole instead of 44.8. Taking
+these into the pole through the complex node A admittance over-corrected, to -91.26 (0.69 degrees
+apart), because the section's phase also follows the magnitude of the low-pass branch (Gz12 at node
+A and the copy ratios). The bench now builds the section's phase at 5 MHz from the complex block
+figures, as the non-ideal analysis of the section does, and sets R(code) so that the model's single
+pole gives that phase. The model then agrees within 0.23 degrees at tt, 0.27 at slow and 0.23 at
+fast, and the sum of the five bit steps gives every code within 0.12 %.
+
+The first block deck held 32 trim banks, one for each code. Its operating point ran for more than
+five minutes, where 2, 4 and 8 banks took 1.5, 3 and 7 s, so the deck now steps one bank through the
+codes with alter, in 5 s.

@@ -1,17 +1,21 @@
 """Command benches for signoff: each runs its own trim search, then its own measurement."""
 
 import math
+import re
 import sys
 
 import numpy as np
 
 from morrow_quad import measure
-from morrow_quad.search import (FREQUENCY, TARGET_DEG, TIMESTEP, Setup, SimulationError, alter_code, deck,
-                                read_table, search, simulate, wrap_deg)
+from morrow_quad.control import CLOCK_PERIOD, Burst, Plan, compile_logic, logic_lines, stimulus_lines
+from morrow_quad.search import (BITS, FREQUENCY, MACRO, OPTIONS, SURROUNDINGS, TARGET_DEG, TIMESTEP, Setup,
+                                SimulationError, alter_code, deck, read_table, search, simulate, wrap_deg)
 
 AWAKE = ["VPD pd_drive 0 0"]
 PD_FALL = 0.5e-6
 PERIOD = 1 / FREQUENCY
+# The request rises 12 ns after a clock edge, so PD falls three edges later, near PD_FALL.
+REQUEST_RISE = PD_FALL - 2.75 * CLOCK_PERIOD
 
 
 def waking():
@@ -49,9 +53,46 @@ def trim(setup):
 def function(setup):
     code = search(setup).code
     stop = 6.5e-6
-    time, iin, iout = transient(setup, "function", code, stop, waking())
-    periods = whole_periods(PD_FALL + 2e-6, stop)
+    time, iin, iout, ready = logic_transient(setup, "function", code, stop)
+    rises = measure.zero_crossings(time, ready, rising=True, offset=setup.vdd / 2)
+    if not len(rises):
+        raise measure.MeasurementError("READY never rose in the function bench")
+    periods = whole_periods(rises[0], stop)
+    if periods < 5:
+        raise measure.MeasurementError(f"READY rose at {rises[0]:g} s, {periods} periods before the end")
     return {"phase_deg": measure.phase_deg(time, iout, iin, FREQUENCY, periods, end=stop)}
+
+
+def logic_transient(setup, name, code, stop):
+    """A transient with quad_ctrl driving PD and the trim pins: reset, then a request that stays high."""
+    plan = Plan(reset=(20e-9, 200e-9), bursts=(Burst(REQUEST_RISE, stop, True),), codes=((0.0, code),), stop=stop)
+    vvp = compile_logic(setup.folder)
+    circuit = [*logic_lines(setup.vdd, vvp), *stimulus_lines(setup.vdd, plan)]
+    waves = ["i(viin)", "i(viout)", "v(pd)", "v(ready)"]
+    commands = ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(waves)}",
+                f"tran {TIMESTEP} {stop:g} 0 {TIMESTEP}", f"wrdata {name}.txt {' '.join(waves)}"]
+
+    includes = (setup.header, setup.netlist, MACRO, logic_surroundings(setup.folder))
+    text = "\n".join([f"* morrow_quad {name} bench at code {code}, driven by quad_ctrl",
+                      *(f'.include "{path}"' for path in includes), *circuit, OPTIONS, "",
+                      ".control", *commands, ".endc", ".end"]) + "\n"
+    simulate(setup, name, text, [f"{name}.txt"])
+
+    data = measure.read_wrdata(setup.folder / f"{name}.txt", waves)
+    if abs(data["time"][-1] - stop) > 1e-3 * PERIOD:
+        raise SimulationError(f"{name} stopped at {data['time'][-1]:g} s, not {stop:g} s")
+    return data["time"], data["i(viin)"], data["i(viout)"], data["v(ready)"]
+
+
+def logic_surroundings(folder):
+    """The bench surroundings without their VTRIM sources, which the logic's bridges replace."""
+    lines = SURROUNDINGS.read_text().splitlines()
+    kept = [line for line in lines if not re.match(r"(?i)vtrim\d\s", line)]
+    if len(lines) - len(kept) != BITS:
+        raise SimulationError(f"{SURROUNDINGS} has {len(lines) - len(kept)} VTRIM sources, not {BITS}")
+    path = folder / "logic_surroundings.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
 
 
 def gain(setup):
