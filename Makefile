@@ -117,3 +117,35 @@ crossings: netlist layout
 
 control_flow:
 	$(PYTHON) flow/control_flow.py
+
+# Model records, outside CI: the records bench at tt, slow and fast and at each temperature, one
+# folder a run, collected into doc/records/ (tables and pictures, committed)
+RECORD_CORNERS := tt slow fast
+RECORD_TEMPERATURES := -40 0 27 55 85
+
+.PHONY: records
+
+records: netlist layout model
+	@rm -rf $(BUILD)/records && mkdir -p $(BUILD)/records
+	@for corner in $(RECORD_CORNERS); do for temp in $(RECORD_TEMPERATURES); do echo "$$corner $$temp"; done; done \
+	  | xargs -P $(JOBS) -n 2 sh -c 'signoff sim records/morrow_quad.toml records -j 1 --corner $$0 --samples 0 \
+	      --at temp=$$1 --out $(BUILD)/records/$$0.$$1 >$(BUILD)/records/$$0.$$1.log 2>&1; \
+	      echo "exit $$? $$0 $$1" >>$(BUILD)/records/$$0.$$1.log'
+	$(PYTHON) -m morrow_quad.records collect $(BUILD)/records doc/records \
+	  --corners "$(RECORD_CORNERS)" --temperatures "$(RECORD_TEMPERATURES)"
+
+# THD against the excitation amplitude at tt, slow and fast, outside CI. One run folder per corner
+# in build/thd_sweep, one core each; the table is written to doc/records/thd_amplitude.txt.
+THD_CORNERS := tt slow fast
+THD_AMPLITUDES := 5e-6,10e-6,15e-6,20e-6,30e-6,40e-6
+
+.PHONY: thd_sweep
+
+thd_sweep: netlist layout
+	@rm -rf $(BUILD)/thd_sweep && mkdir -p $(BUILD)/thd_sweep doc/records
+	@for corner in $(THD_CORNERS); do echo $$corner; done \
+	  | xargs -P 3 -n 1 sh -c 'signoff sim signoff/morrow_quad.toml thd --corner $$0 --samples 0 -j 1 \
+	      --at iamp=$(THD_AMPLITUDES) --out $(BUILD)/thd_sweep/$$0 >$(BUILD)/thd_sweep/$$0.log 2>&1; \
+	      echo "exit $$?" >>$(BUILD)/thd_sweep/$$0.log'
+	$(PYTHON) records/thd_table.py $(BUILD)/thd_sweep "$(THD_CORNERS)" $(THD_AMPLITUDES) doc/records/thd_amplitude.txt
+	@cat doc/records/thd_amplitude.txt

@@ -43,7 +43,7 @@ module morrow_quad(VDD, VSS, IREF, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IIN, I
     // logic levels: a 20 mV wide step at VDD/2, so that no input is an event
     localparam real v_soft = 20e-3;
 
-    real half, pd_level, awake, reference_ok, bits, r_code, tau, i_in, i_ref;
+    real half, pd_level, awake, reference_ok, r_code, tau, i_in, i_ref;
 
     analog function real level;
         input v, threshold, width;
@@ -79,7 +79,7 @@ module morrow_quad(VDD, VSS, IREF, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IIN, I
 
         // low-pass branch through R: Ilp = Iin / (1 + s tau), carried as a voltage over 1 kOhm
         I(lowpass) <+ V(lowpass) / 1e3 - i_in;
-        I(lowpass) <+ ddt(tau * V(lowpass) / 1e3);
+        I(lowpass) <+ tau * ddt(V(lowpass)) / 1e3;
 
         // Iout = gain (2 Ilp - Iin) = -gain (s - 1/tau) / (s + 1/tau) Iin, into IOUT
         I(IOUT, VSS) <+ V(wake) * gain * (2 * V(lowpass) / 1e3 - i_in);

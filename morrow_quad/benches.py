@@ -1,6 +1,7 @@
 """Command benches for signoff: each runs its own trim search, then its own measurement."""
 
 import math
+import os
 import re
 import sys
 
@@ -109,8 +110,16 @@ def gain(setup):
 def thd(setup):
     code = search(setup).code
     stop = 2e-6
-    time, _, iout = transient(setup, "thd", code, stop, AWAKE)
-    return {"thd_dbc": measure.thd_dbc(time, iout, FREQUENCY, 5, end=stop)}
+
+    # signoff's --at iamp=... lands in the header, ahead of the surroundings' own 20 uA, so it is set
+    # again after them. The search keeps the rated amplitude, as a part is trimmed.
+    circuit = list(AWAKE)
+    if "SIGNOFF_IAMP" in os.environ:
+        circuit.append(f".param iamp={float(os.environ['SIGNOFF_IAMP']):g}")
+    time, iin, iout = transient(setup, "thd", code, stop, circuit)
+    return {"thd_dbc": measure.thd_dbc(time, iout, FREQUENCY, 5, end=stop), "code": code,
+            "iin_peak_ua": 1e6 * measure.amplitude(time, iin, FREQUENCY, 5, end=stop),
+            "iout_peak_ua": 1e6 * measure.amplitude(time, iout, FREQUENCY, 5, end=stop)}
 
 
 def wake(setup):

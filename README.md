@@ -42,6 +42,8 @@ span is a little narrower. The typical part picks code 13, the slow corner 4 and
 | quad_bias | reference mirror, cascode lines from replicas of the stacks they bias, VCM near 0.40 V with VBPL a quarter of it, power-down clamps and the switch that opens IREF | xschem/quad_bias.sch | none |
 | out_mirror | holds S at VCM with the conveyor's loop and copies the net current at S to IOUT through 60 uA branches | xschem/out_mirror.sch | none |
 | morrow_quad | the macro, hand-written SPICE | spice/morrow_quad.spice | none |
+| quad_ctrl | burst logic beside the macro: trim register loaded only while PD is high, PD from a synchronised request level, READY 2 us (40 cycles of 20 MHz) after PD falls, PD up and READY down at once when the request falls | rtl/quad_ctrl.sv | flow/quad_ctrl (stock OpenROAD flow) |
+| model | continuous-time Verilog-A model of the macro, same pins, parameters from block runs | model/morrow_quad.va | |
 
 The schematics are the design entry, with the reason for each size beside the device, and `make
 netlist` netlists them with xschem into build/. Each layout script places the kit's device
@@ -91,6 +93,16 @@ trim search chose at that corner or sample.
 | phase margin, output mirror loop (own row) | at least 45 deg | 74.0 | 81.0 | 62.0 | met |
 | node A resistance over R (own row) | at least 30 | 87 | 102 | 75 | met |
 | X1, X2 and S against VCM in DC (own rows) | within 20 mV | 0.20 | 0.43 | 0.18 | met |
+| Verilog-A model against transistors, phase at 5 MHz | at most 1.5 deg | 0.23 | 0.27 | 0.23 | met |
+
+The logic rows run once. quad_ctrl's self-checking bench around the model (two bursts, an aborted
+wake-up, code changes while asleep and awake) reports 0 failures and its Icarus reset test 0
+unknown outputs. Through the stock OpenROAD flow it routes with 0 violations, with setup slack of
+38.8 ns (slow) and 39.5 ns (fast) and hold slack of 0.27 ns (slow) and 0.12 ns (fast), each with a
+5 % derate. All four planted faults are caught: the missing VCM shunt clamp in quad_bias
+(powerdown_current), an output copy in out_mirror drawn with five fingers where its sink has six
+(gain_low; the model's gain falls from 1.009 to 0.848), READY left to reset alone in quad_ctrl
+(control_bench, 8 failures) and trim_bank without its tie row (LU.b in its own sign-off).
 
 The drawn blocks are signed off alone by signoff/ccii_do.toml, signoff/trim_bank.toml and
 signoff/quad_cap.toml: DRC and LVS clean, and one electrical row each on the extracted netlist.
@@ -108,10 +120,14 @@ signoff/quad_cap.toml: DRC and LVS clean, and one electrical row each on the ext
 The own row for the fast corner at 1.08 V keeps the worst case that the crossing runs found.
 The same figure at ss transistors with bcs passives and 1.08 V, a combination outside the
 sign-off corners and the listed crossings, reads 1.124 and stands in signoff/pending with its
-attempts (doc/crossings.rst), as do the Verilog-A model, the control logic and the datasheet. doc/crossings.rst records the runs at the crossings of the specification's ranges,
-doc/failures.rst keeps each design failure met so far with its cause and fix, and
-doc/design_review.rst the review of the plan. The plots in doc/ (phase against code, gain, and a
-burst at tt) are written by `python3 doc/plot_curves.py` from the same run's folder.
+attempts (doc/crossings.rst, doc/failures.rst). doc/datasheet.md is the datasheet, with the trim
+procedure, the wake-up schedule and the model. doc/crossings.rst records the runs at the crossings
+of the specification's ranges, doc/failures.rst keeps each design failure met so far with its cause
+and fix, and doc/design_review.rst the review of the plan. The plots in doc/ (phase against code,
+gain, a burst at tt driven by quad_ctrl, THD against amplitude) are written by `python3
+doc/plot_curves.py`, and doc/records/ holds the records that are too long for CI, each with the
+command that made it: the model's phase and gain against code, frequency and temperature (`make
+records`) and THD against amplitude on the transistors (`make thd_sweep`).
 
 ## Use
 
@@ -120,15 +136,23 @@ the typical corner:
 
     make function
 
-The tests: the measurement code's and the layout rule script's pytest cases, and the sign-off of
-every configuration in signoff/:
+The tests: the pytest cases of the measurement, control, flow-report, records and layout-rule
+code, and the sign-off of every configuration in signoff/:
 
     make check
 
-Both need ngspice, xschem, Magic, netgen, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy,
-pytest and klayout, and `signoff`, the project's sign-off tool. `signoff run` prints a verdict as
-its last line, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict
-is SIGNOFF OPEN, which `make check` accepts and CI prints, and SIGNOFF FAIL stops it. `make layout`
-draws the three blocks, `make crossings` runs the benches at the crossings of the ranges (outside
-CI, about 6 minutes on 8 cores), `make cascode` prints the headroom of every cascode on the
-schematic, and `make devices` prints the kit's thresholds at tt and at ss, -40 C and 1.08 V.
+Both need ngspice (with its Icarus co-simulation library ivlng), xschem, Magic, netgen, OpenVAF,
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit
+under PDK_ROOT, Python 3 with numpy, pytest and klayout, and `signoff`, the project's sign-off
+tool. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. While
+rows stand in signoff/pending the verdict is SIGNOFF OPEN, which `make check` accepts and CI
+prints, and SIGNOFF FAIL stops it.
+
+Other targets: `make model` compiles the Verilog-A model, `make control_flow` takes quad_ctrl
+through the flow into build/flow, `make layout` draws the three blocks, `make records` and `make
+thd_sweep` write the records in doc/records/ (outside CI, about 1 and 9 minutes), `make crossings`
+runs the benches at the crossings of the ranges (outside CI, about 6 minutes on 8 cores), `make
+cascode` prints the headroom of every cascode on the schematic, and `make devices` prints the kit's
+thresholds at tt and at ss, -40 C and 1.08 V.
+
+morrow-quad is released under the Apache License, Version 2.0 (LICENSE).
