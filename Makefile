@@ -93,7 +93,7 @@ doc/%_layout.png: $(BUILD)/layout/%.gds
 # slow corner, which is the slow and cold crossing. Results go to build/crossings/results.txt.
 JOBS ?= $(shell nproc)
 CROSSINGS := slow fast_hot_low ss_bcs ff_wcs fs sf
-CROSSING_BENCHES := trim function gain thd wake stability powerdown dc_align ccii_do_iz trim_bank_ratio quad_cap_c
+CROSSING_BENCHES := trim function gain thd wake stability powerdown dc_align model ccii_do_iz trim_bank_ratio quad_cap_c
 
 .PHONY: crossings cascode
 

@@ -50,11 +50,16 @@ trim_bank R31/R0           1.706   1.842         1.855   1.898   1.891   1.870
 quad_cap C, pF             5.59    4.58          4.58    5.59    5.09    5.09
 cascode DC margin, mV      65      25            47      96      69      56
 node A cascode peak, mV    -11     -47           -27     21      -7      -4
+model against transistors  0.27    0.39          0.31    0.20    0.23    0.22
 =========================  ======  ============  ======  ======  ======  ======
 
 The row "gain, highest at 1.08 V" comes from the own row gain_high_low_supply, which signoff also
 prints at each crossing with the supply moved to 1.08 V. At slow and fast_hot_low the supply is
 already 1.08 V.
+
+The model row (degrees, limit 1.5) was added after that run. It comes from the model bench alone at
+each crossing (``signoff sim crossings/morrow_quad.toml model --corner CROSSING --samples 0``, one
+run each), with the same design, and ``make crossings`` now includes it.
 
 The wake error stands for both wake rows: the amplitude error is under 1e-5 % and the crossing
 error under 0.001 ps everywhere.
