@@ -9,6 +9,7 @@ import numpy as np
 
 from morrow_quad import measure
 from morrow_quad.control import CLOCK_PERIOD, Burst, Plan, compile_logic, logic_lines, stimulus_lines
+from morrow_quad.model import model
 from morrow_quad.search import (BITS, FREQUENCY, MACRO, OPTIONS, SURROUNDINGS, TARGET_DEG, TIMESTEP, Setup,
                                 SimulationError, alter_code, deck, read_table, search, simulate, wrap_deg)
 
@@ -179,7 +180,8 @@ def tempco(setup):
     return {"phase_deviation_deg": max(abs(wrap_deg(phase - TARGET_DEG)) for phase in table["phase"])}
 
 
-BENCHES = {"trim": trim, "function": function, "gain": gain, "thd": thd, "wake": wake, "tempco": tempco}
+BENCHES = {"trim": trim, "function": function, "gain": gain, "thd": thd, "wake": wake, "tempco": tempco,
+           "model": model}
 
 
 def main(arguments=None):

@@ -3,7 +3,6 @@ compared with the transistors at the code that the trim search chooses."""
 
 import cmath
 import math
-import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -265,25 +264,3 @@ def model(setup):
             "transistor_phase_deg": result.phase_deg, "code": result.code, "resistance_fit_pct": 100 * fit_error,
             "gain": parameters.gain, "tau_ns": parameters.tau(result.code) * 1e9,
             "t_wake_ns": parameters.t_wake * 1e9}
-
-
-def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if arguments:
-        print("usage: python3 -m morrow_quad.model", file=sys.stderr)
-        return 2
-    try:
-        figures = model(Setup.from_environment())
-    except (SimulationError, measure.MeasurementError) as problem:
-        print(f"bench model failed: {problem}", file=sys.stderr)
-        return 1
-    if not all(math.isfinite(value) for value in figures.values()):
-        print(f"bench model failed: a figure is not finite: {figures}", file=sys.stderr)
-        return 1
-    for figure, value in figures.items():
-        print(f"{figure} = {value}" if isinstance(value, int) else f"{figure} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
