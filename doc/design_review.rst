@@ -92,8 +92,10 @@ First round
      - misses powerdown_current in use
      - quad_ctrl takes the burst request as a level held for the whole burst. When it falls,
        or in reset, PD rises and READY falls at once.
-     - Not built yet. The rule and a bench with two bursts and an aborted wake-up stand in
-       signoff/pending under quad_ctrl.
+     - rtl/quad_ctrl.sv clears its wake-up state asynchronously while the request is low. The
+       control bench (row control_bench) runs two bursts and an aborted wake-up around the model
+       and checks that PD rises and READY falls within 5 ns of the request falling: 0 failures.
+       The planted fault ready_held_after_request (READY cleared by reset alone) gives 8.
 
 Second round
 ------------
