@@ -94,12 +94,15 @@ trim search chose at that corner or sample.
 | node A resistance over R (own row) | at least 30 | 87 | 102 | 75 | met |
 | X1, X2 and S against VCM in DC (own rows) | within 20 mV | 0.20 | 0.43 | 0.18 | met |
 | Verilog-A model against transistors, phase at 5 MHz | at most 1.5 deg | 0.23 | 0.27 | 0.23 | met |
+| quad_ctrl bench around the model, failures | 0 | 0 | | | met |
+| quad_ctrl outputs unknown after reset (Icarus) | 0 | 0 | | | met |
+| quad_ctrl route violations | 0 | 0 | | | met |
+| quad_ctrl setup slack, 5 % derate | at least 0 ns | | 38.8 | 39.5 | met |
+| quad_ctrl hold slack, 5 % derate | at least 0 ns | | 0.27 | 0.12 | met |
 
-The logic rows run once. quad_ctrl's self-checking bench around the model (two bursts, an aborted
-wake-up, code changes while asleep and awake) reports 0 failures and its Icarus reset test 0
-unknown outputs. Through the stock OpenROAD flow it routes with 0 violations, with setup slack of
-38.8 ns (slow) and 39.5 ns (fast) and hold slack of 0.27 ns (slow) and 0.12 ns (fast), each with a
-5 % derate. All four planted faults are caught: the missing VCM shunt clamp in quad_bias
+The logic rows run once: the flow times quad_ctrl at its own slow and fast corners in one run.
+quad_ctrl's self-checking bench runs two bursts, an aborted wake-up and code changes while asleep
+and awake around the model. All four planted faults are caught: the missing VCM shunt clamp in quad_bias
 (powerdown_current), an output copy in out_mirror drawn with five fingers where its sink has six
 (gain_low; the model's gain falls from 1.009 to 0.848), READY left to reset alone in quad_ctrl
 (control_bench, 8 failures) and trim_bank without its tie row (LU.b in its own sign-off).
