@@ -10,8 +10,8 @@ import numpy as np
 from morrow_quad import measure
 from morrow_quad.control import CLOCK_PERIOD, Burst, Plan, compile_logic, logic_lines, stimulus_lines
 from morrow_quad.model import model
-from morrow_quad.search import (BITS, FREQUENCY, MACRO, OPTIONS, SURROUNDINGS, TARGET_DEG, TIMESTEP, Setup,
-                                SimulationError, alter_code, deck, read_table, search, simulate, wrap_deg)
+from morrow_quad.search import (BITS, FREQUENCY, SURROUNDINGS, TARGET_DEG, TIMESTEP, Setup, SimulationError,
+                                alter_code, deck, read_table, search, simulate, wrap_deg)
 
 AWAKE = ["VPD pd_drive 0 0"]
 PD_FALL = 0.5e-6
@@ -74,10 +74,8 @@ def logic_transient(setup, name, code, stop):
     commands = ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(waves)}",
                 f"tran {TIMESTEP} {stop:g} 0 {TIMESTEP}", f"wrdata {name}.txt {' '.join(waves)}"]
 
-    includes = (setup.header, setup.netlist, MACRO, logic_surroundings(setup.folder))
-    text = "\n".join([f"* morrow_quad {name} bench at code {code}, driven by quad_ctrl",
-                      *(f'.include "{path}"' for path in includes), *circuit, OPTIONS, "",
-                      ".control", *commands, ".endc", ".end"]) + "\n"
+    text = deck(setup, f"morrow_quad {name} bench at code {code}, driven by quad_ctrl", circuit, commands,
+                logic_surroundings(setup.folder))
     simulate(setup, name, text, [f"{name}.txt"])
 
     data = measure.read_wrdata(setup.folder / f"{name}.txt", waves)

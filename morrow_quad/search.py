@@ -100,9 +100,9 @@ def alter_code(code, vdd):
     return [f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(trim_levels(code, vdd))]
 
 
-def deck(setup, title, circuit, control):
+def deck(setup, title, circuit, control, surroundings=SURROUNDINGS):
     lines = [f"* {title}"]
-    lines += [f'.include "{path}"' for path in (setup.header, setup.netlist, MACRO, SURROUNDINGS)]
+    lines += [f'.include "{path}"' for path in (setup.header, setup.netlist, MACRO, surroundings)]
     lines += [*circuit, OPTIONS, "", ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
