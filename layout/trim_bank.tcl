@@ -30,11 +30,13 @@ load trim_bank
 # Resistor row in um, bodies vertical, unit bottoms at y = 0
 set pitch 4.3
 set apart 0.6
-set unit_top 2.66
-set fixed_bottom -30.0
+set unit_length 1.8
+set fixed_length 30.0
+set unit_top [expr {$unit_length + 0.86}]
+set fixed_bottom [expr {$unit_top - $fixed_length - 0.86}]
 set low_head {0.045 0.335}
-set high_head {2.325 2.615}
-set fixed_head {-29.955 -29.665}
+set high_head [list [expr {$unit_length + 0.525}] [expr {$unit_length + 0.815}]]
+set fixed_head [list [expr {$fixed_bottom + 0.045}] [expr {$fixed_bottom + 0.335}]]
 
 # Gate rows
 set nmos_y -3.87
@@ -52,11 +54,11 @@ proc slot {index} { return [expr {$index * $::pitch + ($index > 1 ? $::apart : 0
 
 foreach {index name} {0 rf1 1 rf2} {
     box values [slot $index]um ${fixed_bottom}um [slot $index]um ${fixed_bottom}um
-    magic::gencell sg13g2::rppd $name w 4 l 31.8 bar 0 guard 0 vias 0 doports 0
+    magic::gencell sg13g2::rppd $name w 4 l $fixed_length bar 0 guard 0 vias 0 doports 0
 }
 for {set index 2} {$index <= 34} {incr index} {
     box values [slot $index]um 0um [slot $index]um 0um
-    magic::gencell sg13g2::rppd unit$index w 4 l 1.8 bar 0 guard 0 vias 0 doports 0
+    magic::gencell sg13g2::rppd unit$index w 4 l $unit_length bar 0 guard 0 vias 0 doports 0
 }
 
 # Metal1 straps across the gaps between neighbouring heads

@@ -16,7 +16,7 @@ ILOOPX1 VSS IIN 0 AC 0
 
 * R and C at node A
 XTRIM A X2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS trim_bank
-XCAP A VSS quad_cap
+XCAP A VSS X2 quad_cap
 
 * second conveyor, probe between X2 and FB
 XCCII2 VCM X2 FB2 S S VBN VBP VBPC VBPL VDD VSS ccii_do
