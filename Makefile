@@ -90,9 +90,11 @@ doc/%_layout.png: $(BUILD)/layout/%.gds
 	$(PYTHON) doc/plot_layout.py $< $@
 
 # Crossings of the specification's ranges, outside CI: each bench once at each crossing, plus the
-# slow corner, which is the slow and cold crossing. Results go to build/crossings/results.txt.
+# slow corner, which is the slow and cold crossing, with the reference at each end of its spread.
+# Results go to build/crossings/results.txt.
 JOBS ?= $(shell nproc)
 CROSSINGS := slow fast_hot_low ss_bcs ff_wcs fs sf
+CROSSING_REFERENCES := 9e-6 11e-6
 CROSSING_BENCHES := trim function gain thd wake stability powerdown dc_align model ccii_do_iz trim_bank_ratio quad_cap_c
 
 .PHONY: crossings cascode
@@ -104,13 +106,32 @@ cascode: netlist
 	    --out $(BUILD)/cascode.$$corner | head -n 1 || exit 1; \
 	done
 
-crossings: netlist layout
+crossings: netlist layout model
 	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done \
-	  | xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/morrow_quad.toml $$0 --corner $$1 --samples 0 \
-	      --out $(BUILD)/crossings/$$0.$$1 >$(BUILD)/crossings/$$0.$$1.log 2>&1; echo "exit $$? $$0 $$1" >>$(BUILD)/crossings/$$0.$$1.log'
+	@for corner in $(CROSSINGS); do for iref in $(CROSSING_REFERENCES); do for bench in $(CROSSING_BENCHES); do \
+	  echo "$$bench $$corner $$iref"; done; done; done \
+	  | xargs -P $(JOBS) -n 3 sh -c 'signoff sim crossings/morrow_quad.toml $$0 --corner $$1 --at iref=$$2 --samples 0 -j 1 \
+	      --out $(BUILD)/crossings/$$0.$$1.$$2 >$(BUILD)/crossings/$$0.$$1.$$2.log 2>&1; \
+	      echo "exit $$? $$0 $$1 iref=$$2" >>$(BUILD)/crossings/$$0.$$1.$$2.log'
 	@cat $(BUILD)/crossings/*.log >$(BUILD)/crossings/results.txt
 	@cat $(BUILD)/crossings/results.txt
+
+# Trim over mismatch, outside CI: the trim bench on 100 fixed-seed samples at the slow and the fast
+# corner, one run folder each, collected into build/mismatch/results.txt
+MISMATCH_CORNERS := slow fast
+MISMATCH_SAMPLES := 100
+
+.PHONY: mismatch
+
+mismatch: netlist layout
+	@rm -rf $(BUILD)/mismatch && mkdir -p $(BUILD)/mismatch
+	@for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim signoff/morrow_quad.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
+	    --out $(BUILD)/mismatch/$$corner >$(BUILD)/mismatch/$$corner.log 2>&1 \
+	    || { cat $(BUILD)/mismatch/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m morrow_quad.records mismatch $(BUILD)/mismatch "$(MISMATCH_CORNERS)" >$(BUILD)/mismatch/results.txt
+	@cat $(BUILD)/mismatch/results.txt
 
 # quad_ctrl through the stock OpenROAD flow, outside signoff; the run is left in build/flow
 .PHONY: control_flow
