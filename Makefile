@@ -41,13 +41,19 @@ model: $(BUILD)/morrow_quad.osdi
 $(BUILD)/morrow_quad.osdi: model/morrow_quad.va | $(BUILD)
 	$(OPENVAF) $< -o $@
 
+# Python packages that the code imports
+.PHONY: requirements
+
+requirements:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
 # Design checks and sign-off
 .PHONY: function test signoff check devices
 
-function: netlist layout
+function: requirements netlist layout
 	signoff sim signoff/morrow_quad.toml function --corner tt
 
-test: netlist
+test: requirements netlist model
 	$(PYTHON) -m pytest -q tests
 
 devices:
