@@ -3,6 +3,7 @@
 import dataclasses
 import math
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -17,7 +18,6 @@ RTL = ROOT / "rtl" / "quad_ctrl.sv"
 RESET_TEST = ROOT / "tb" / "quad_ctrl_reset.sv"
 MODEL = ROOT / "build" / "morrow_quad.osdi"
 MODEL_SOURCE = ROOT / "model" / "morrow_quad.va"
-IVLNG = Path("/usr/local/lib/ngspice/ivlng.so")
 
 VDD = 1.2
 CLOCK_PERIOD = 50e-9
@@ -26,7 +26,7 @@ SIGNAL_PERIOD = 1 / FREQUENCY
 
 # limits
 PD_FALL_CYCLES = (2, 4)
-WAKE_TOLERANCE = CLOCK_PERIOD
+WAKE_TOLERANCE = CLOCK_PERIOD / 4
 CLEAR_DELAY = 5e-9
 PHASE_DEG = (-93.0, -87.0)
 GAIN = (0.89, 1.12)
@@ -79,17 +79,27 @@ def control_plan(code):
 
 # deck pieces shared with the function bench
 
-def compile_logic(folder):
+def compile_logic(folder, rtl=RTL):
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / "quad_ctrl.vvp"
-    _run(["iverilog", "-g2012", "-o", str(vvp), str(RTL)], folder, "iverilog")
+    _run(["iverilog", "-g2012", "-o", str(vvp), str(rtl)], folder, "iverilog")
     return vvp
+
+
+def icarus_library():
+    """ngspice's Icarus co-simulation library, where the ngspice on PATH keeps its code models."""
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise SimulationError("ngspice is not on PATH")
+    library = Path(binary).resolve().parent.parent / "lib" / "ngspice" / "ivlng.so"
+    if not library.is_file():
+        raise SimulationError(f"{library} is missing: ngspice was built without Icarus co-simulation")
+    return library
 
 
 def logic_lines(vdd, vvp):
     """quad_ctrl from the nodes clk, rst_n, burst and code4..code0 to pd_drive, trim4_drive..trim0_drive and ready."""
-    if not IVLNG.is_file():
-        raise SimulationError(f"{IVLNG} is missing: ngspice was built without Icarus co-simulation")
+    library = icarus_library()
     bits = list(reversed(range(BITS)))
     inputs = ["clk", "rst_n", "burst", *(f"code{bit}" for bit in bits)]
     outputs = ["pd", *(f"trim{bit}" for bit in bits), "ready"]
@@ -102,7 +112,7 @@ def logic_lines(vdd, vvp):
         f".model logic_in adc_bridge in_low={half:g} in_high={half:g} rise_delay={INPUT_DELAY:g} "
         f"fall_delay={INPUT_DELAY:g}",
         f"Alogic [{' '.join(f'd_{name}' for name in inputs)}] [{' '.join(f'd_{name}' for name in outputs)}] logic",
-        f'.model logic d_cosim simulation="{IVLNG}" sim_args=["{vvp}"] delay={LOGIC_DELAY:g}',
+        f'.model logic d_cosim simulation="{library}" sim_args=["{vvp}"] delay={LOGIC_DELAY:g}',
         f"Alogic_out [{' '.join(f'd_{name}' for name in outputs)}] [{' '.join(analog_outputs)}] logic_out",
         f".model logic_out dac_bridge out_low=0 out_high={vdd:g} out_undef={half:g} t_rise={EDGE:g} "
         f"t_fall={EDGE:g}",
@@ -192,8 +202,8 @@ def model_code(setup):
     return measure.nearest_code(phases, TARGET_DEG)
 
 
-def control_run(setup, plan):
-    vvp = compile_logic(setup.folder)
+def control_run(setup, plan, rtl=RTL):
+    vvp = compile_logic(setup.folder, rtl)
     circuit = [*logic_lines(VDD, vvp), *stimulus_lines(VDD, plan)]
     control = ["set wr_singlescale", "set wr_vecnames", f"save {' '.join(WAVES)}",
                f"tran {TIMESTEP:g} {plan.stop:g} 0 {TIMESTEP:g}", f"wrdata control.txt {' '.join(WAVES)}"]

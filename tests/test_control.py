@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from morrow_quad import benches, control
-from morrow_quad.control import CLOCK_PERIOD, EDGE, VDD, Plan, check, control_plan, unknown_outputs
+from morrow_quad.control import CLOCK_PERIOD, EDGE, VDD, Burst, Plan, check, control_plan, unknown_outputs
 from morrow_quad.measure import MeasurementError, read_wrdata
+from morrow_quad.search import Setup, SimulationError
 
 CODE = 13
 PEAK = 20e-6
@@ -85,7 +86,8 @@ def test_limits_are_tight_enough():
     assert failures(phase_deg=-92.5) == []
     assert failures(gain=1.1) == []
     assert failures(pd_cycles=3.5) == []
-    assert failures(wake=2e-6 + 0.8 * CLOCK_PERIOD) == []
+    assert failures(wake=2e-6 + 0.2 * CLOCK_PERIOD) == []
+    assert failures(wake=2e-6 - 0.2 * CLOCK_PERIOD) == []
 
 
 # single faults
@@ -97,6 +99,8 @@ def test_limits_are_tight_enough():
     ({"phase_deg": -93.5}, "Iout phase -93.50"),
     ({"wake": 4e-6}, "READY did not rise"),
     ({"wake": 2e-6 + 2 * CLOCK_PERIOD}, "READY rose 2.1000 us"),
+    ({"wake": 2e-6 + 0.3 * CLOCK_PERIOD}, "READY rose 2.0150 us"),
+    ({"wake": 2e-6 - 0.3 * CLOCK_PERIOD}, "READY rose 1.9850 us"),
     ({"pd_cycles": 1.5}, "PD fell 1.50 cycles"),
     ({"pd_cycles": 4.5}, "PD fell 4.50 cycles"),
     ({"clear": 10e-9}, "PD did not rise within 5 ns"),
@@ -179,6 +183,53 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert control.main() == 1
     assert "failures" not in capsys.readouterr().out
+
+
+# the bench around patched copies of quad_ctrl
+
+WAKE_COMPARE = "ready <= (count == COUNT_BITS'(WAKE_CYCLES - 1));"
+# one full burst, long enough for three signal periods after READY
+SHORT_PLAN = Plan(reset=(20e-9, 200e-9), bursts=(Burst(0.513e-6, 3.413e-6, True),), codes=((0.0, CODE),), stop=3.6e-6)
+
+
+def bench_failures(folder, cycles):
+    """The control bench's failures with READY moved by cycles clock periods in a copy of quad_ctrl."""
+    text = control.RTL.read_text()
+    assert text.count(WAKE_COMPARE) == 1
+    rtl = folder / "quad_ctrl.sv"
+    rtl.write_text(text.replace(WAKE_COMPARE, f"ready <= (count == COUNT_BITS'(WAKE_CYCLES - 1 + ({cycles})));"))
+    setup = Setup(folder / "run", folder / "unused", folder / "unused", VDD)
+    plan = Plan(SHORT_PLAN.reset, SHORT_PLAN.bursts, ((0.0, control.model_code(setup)),), SHORT_PLAN.stop)
+    return check(control.control_run(setup, plan, rtl), plan)
+
+
+def test_bench_passes_the_counter_as_written(tmp_path):
+    assert bench_failures(tmp_path, 0) == []
+
+
+@pytest.mark.parametrize("cycles, expected", [(-1, "READY rose 1.95"), (1, "READY rose 2.05")])
+def test_bench_fails_a_counter_one_cycle_off(tmp_path, cycles, expected):
+    found = bench_failures(tmp_path, cycles)
+    assert any(failure.startswith("burst 1: " + expected) for failure in found), found
+
+
+def test_icarus_library_found_beside_ngspice(tmp_path, monkeypatch):
+    binary = tmp_path / "bin" / "ngspice"
+    binary.parent.mkdir()
+    binary.write_text("#!/bin/sh\n")
+    binary.chmod(0o755)
+    monkeypatch.setenv("PATH", str(binary.parent))
+    with pytest.raises(SimulationError, match="ivlng.so is missing"):
+        control.icarus_library()
+
+    library = tmp_path / "lib" / "ngspice" / "ivlng.so"
+    library.parent.mkdir(parents=True)
+    library.write_bytes(b"")
+    assert control.icarus_library() == library
+
+    monkeypatch.setenv("PATH", str(tmp_path / "nowhere"))
+    with pytest.raises(SimulationError, match="not on PATH"):
+        control.icarus_library()
 
 
 # deck text
