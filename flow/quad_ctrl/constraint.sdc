@@ -15,11 +15,22 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Port budgets from the registers' mean clock arrival once the tree is built. Inputs and
-# outputs may move right at that edge, so the hold side has no budget of its own. The
-# clears through burst and rst_n are timed this way too, as recovery and removal checks.
+# outputs may move right at that edge, so the hold side has no budget of its own.
 set outside [at_mean_arrival clk]
-set inputs [list [get_ports burst] [get_ports rst_n] [get_ports {trim_code[*]}]]
+set inputs [get_ports {trim_code[*]}]
 set_input_delay {*}$outside -max $io_budget $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max $io_budget [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# burst and rst_n come from outside the clock domain and clear the registers asynchronously;
+# burst is then taken in through the two-stage synchroniser. Their input delay names no clock.
+set asynchronous [get_ports {burst rst_n}]
+set_input_delay 0.0 $asynchronous
+
+# Each clear and its release reach the registers within the input budget, clock latency aside,
+# as a clocked input's would.
+set_max_delay $io_budget -ignore_clock_latency -from $asynchronous -to [all_registers]
+
+# An asynchronous input may change at any time, so no hold or removal check applies to it.
+set_false_path -hold -from $asynchronous
