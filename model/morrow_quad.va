@@ -1,5 +1,5 @@
-// morrow_quad behavioural model: first-order current-mode all-pass with a trimmed pole, the R path's
-// lag and the copies' peaking, power-down and a delayed first-order wake-up. Continuous time only
+// morrow_quad behavioural model: first-order current-mode all-pass with a trimmed pole, the lead
+// capacitor across R, the R path's lag and the copies' peaking, power-down and a delayed first-order wake-up. Continuous time only
 // (ddt and internal nodes).
 
 `include "constants.vams"
@@ -8,7 +8,7 @@
 module morrow_quad(VDD, VSS, IREF, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IIN, IOUT);
     inout VDD, VSS, IREF, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IIN, IOUT;
     electrical VDD, VSS, IREF, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IIN, IOUT;
-    electrical node_a, lag, peak, peak_rate, release_timer, wake;
+    electrical node_a, lead, lag, peak, peak_rate, release_timer, wake;
 
     // Defaults are the typical corner's, from the model bench (signoff sim signoff/morrow_quad.toml
     // model --corner tt, core extracted); the bench derives its own at every corner.
@@ -34,6 +34,9 @@ module morrow_quad(VDD, VSS, IREF, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IIN, I
     parameter real c = 5.08812e-12 from (0:inf);
     parameter real cz = 0.04357e-12 from [0:inf);
     parameter real g_node = 1.79867e-6 from [0:inf);
+
+    // lead capacitor from node A to X2, across R
+    parameter real c_lead = 0.263e-12 from [0:inf);
 
     // wake-up after PD falls: the output stage is released after t_release, then settles
     parameter real t_release = 0 from [0:inf);
@@ -78,7 +81,7 @@ module morrow_quad(VDD, VSS, IREF, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IIN, I
                                + r_bit2 * level(V(TRIM2, VSS), half, v_soft)
                                + r_bit3 * level(V(TRIM3, VSS), half, v_soft)
                                + r_bit4 * level(V(TRIM4, VSS), half, v_soft);
-        c_total = c + cz;
+        c_total = c + cz + c_lead;
 
         // reference: sunk while awake, opened in power-down
         I(IREF, VSS) <+ awake * V(IREF, VSS) / r_ref + g_leak * V(IREF, VSS);
@@ -106,7 +109,10 @@ module morrow_quad(VDD, VSS, IREF, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IIN, I
         // node A: Iin into C, node A's conductance and the R branch to X2
         I(node_a) <+ (1 + g_node * r_total) * V(node_a) / r_state - i_in;
         I(node_a) <+ ddt(r_total * c_total * V(node_a)) / r_state;
-        i_node_a = V(node_a) / r_state;
+
+        // R path with the lead capacitor beside it: (1 + s R c_lead) times the current through R
+        I(lead) <+ V(lead) - V(node_a) - ddt(r_total * c_lead * V(node_a));
+        i_node_a = V(lead) / r_state;
 
         // R path's lag: (1 - s t_lag/2)/(1 + s t_lag/2)
         I(lag) <+ V(lag) / r_state - i_node_a;

@@ -52,6 +52,7 @@ class Parameters:
     c: float
     cz: float
     g_node: float
+    c_lead: float
     t_release: float = None
     t_wake: float = None
 
@@ -60,21 +61,21 @@ class Parameters:
         return self.r_code0 + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
 
     def tau(self, code):
-        return (self.resistance(code) + self.rx) * (self.c + self.cz)
+        return (self.resistance(code) + self.rx) * (self.c + self.cz + self.c_lead)
 
     def response(self, code, frequency):
         return section(frequency, self.resistance(code) + self.rx, self.c + self.cz, self.g_node, self.t_lag,
-                       self.f_peak, self.q_peak, self.gain)
+                       self.f_peak, self.q_peak, self.gain, self.c_lead)
 
     def model_line(self):
         """The .model line's parameters; those not derived keep the model's defaults."""
         return " ".join(f"{name}={value:.6g}" for name, value in asdict(self).items() if value is not None)
 
 
-def section(frequency, r_total, c_total, g_node, t_lag, f_peak, q_peak=PEAK_Q, gain=1.0):
+def section(frequency, r_total, c_total, g_node, t_lag, f_peak, q_peak=PEAK_Q, gain=1.0, c_lead=0.0):
     """Iout/Iin of the model, as model/morrow_quad.va writes it."""
     s = 2j * math.pi * frequency
-    node_a = 1 / (1 + g_node * r_total + s * r_total * c_total)
+    node_a = (1 + s * r_total * c_lead) / (1 + g_node * r_total + s * r_total * (c_total + c_lead))
     lag = (1 - s * t_lag / 2) / (1 + s * t_lag / 2)
     peak = 1 / (1 + s / (2 * math.pi * f_peak * q_peak) + (s / (2 * math.pi * f_peak)) ** 2)
     return -gain * peak * (1 - 2 * node_a * lag)
@@ -104,12 +105,13 @@ def block_circuit(vdd):
         "* output mirror fed at S, IOUT into the load's mid-supply",
         "IS 0 s dc 0 ac 1", "XMIRROR s iout vcm s vbn vbp vbpc vbpl vdd vss out_mirror",
         "VMID mid 0 {0.5*vdd}", "VIOUT iout mid 0", "",
-        "* C", "XCAP cap 0 quad_cap", "VCAP cap vcmcopy dc 0 ac 1",
+        "* C, and the lead capacitor with its X2 end held at VCM", "XCAP cap 0 lead quad_cap",
+        "VCAP cap vcmcopy dc 0 ac 1", "VLEAD lead vcmcopy 0",
     ]
     return lines
 
 
-BLOCK_FIGURES = {"conveyor": ["zx", "copy1", "copy2"], "zout": ["yz"], "mirror": ["mirror"], "cap": ["ycap"]}
+BLOCK_FIGURES = {"conveyor": ["zx", "copy1", "copy2"], "zout": ["yz"], "mirror": ["mirror"], "cap": ["ycap", "ylead"]}
 
 
 def block_control():
@@ -119,8 +121,8 @@ def block_control():
     runs = [("IX", "conveyor", ["let zx = v(x)/i(vix)", "let copy1 = i(vz1)/i(vix)", "let copy2 = i(vz2)/i(vix)"]),
             ("VW2", "zout", ["let yz = -i(vw2)"]),
             ("IS", "mirror", ["let mirror = -i(viout)"]),
-            ("VCAP", "cap", ["let ycap = -i(vcap)"])]
-    currents = ["i(vix)", "i(vz1)", "i(vz2)", "i(vw2)", "i(viout)", "i(vcap)"]
+            ("VCAP", "cap", ["let ylead = i(vlead)", "let ycap = -i(vcap) - ylead"])]
+    currents = ["i(vix)", "i(vz1)", "i(vz2)", "i(vw2)", "i(viout)", "i(vcap)", "i(vlead)"]
     lines = ["set wr_singlescale", "set wr_vecnames", "save v(x) v(vcm) " + " ".join(currents)]
 
     # wrdata writes a complex vector as its real and imaginary columns
@@ -204,7 +206,7 @@ def block_section(blocks, series, shunt):
     series impedance into X2. X2's impedance rises with frequency and the bank's distributed
     capacitance makes its series part look inductive, so the low-pass branch lags the direct path.
     The section then adds the Z copies and the output mirror, each a complex ratio."""
-    branch = 1 / (series + blocks["zx"])
+    branch = 1 / (series / (1 + blocks["ylead"] * series) + blocks["zx"])
     lowpass = branch / (blocks["yz"] + blocks["ycap"] + shunt + branch)
     first, second = -blocks["copy1"], -blocks["copy2"]
     return blocks["mirror"] * (-first + second * (first + second) * lowpass)
@@ -256,6 +258,7 @@ def fit(blocks, sections):
     c = middle["ycap"].imag / OMEGA
     cz = middle["yz"].imag / OMEGA
     c_total = c + cz
+    c_lead = middle["ylead"].imag / OMEGA
     rx = middle["zx"].real
     g_node = (blocks[LOWEST]["yz"] + blocks[LOWEST]["ycap"]).real
     if min(c, rx, g_node) <= 0:
@@ -276,12 +279,14 @@ def fit(blocks, sections):
     def total_resistance(code, t_lag):
         target = cmath.phase(sections[MIDDLE][code])
         def pole(r_total):
-            return cmath.phase(section(FREQUENCY, r_total, c_total, g_node, t_lag, f_peak) * cmath.exp(-1j * target))
+            response = section(FREQUENCY, r_total, c_total, g_node, t_lag, f_peak, c_lead=c_lead)
+            return cmath.phase(response * cmath.exp(-1j * target))
         return bisect(pole, 0.1 / (OMEGA * c_total), 10 / (OMEGA * c_total), f"pole at code {code}")
 
     def rise_excess(code, t_lag):
         r_total = total_resistance(code, t_lag)
-        shape = [abs(section(frequency, r_total, c_total, g_node, t_lag, f_peak)) for frequency in FREQUENCIES[1:]]
+        shape = [abs(section(frequency, r_total, c_total, g_node, t_lag, f_peak, c_lead=c_lead))
+                 for frequency in FREQUENCIES[1:]]
         return shape[1] / shape[0] - abs(sections[HIGHEST][code]) / abs(sections[MIDDLE][code])
 
     lags = sorted(bisect(lambda t_lag: rise_excess(code, t_lag), *LAG_RANGE, f"lag at code {code}", 40)
@@ -291,14 +296,15 @@ def fit(blocks, sections):
     resistances = [total - rx for total in totals]
 
     # gain from the section at 5 MHz
-    gains = sorted(abs(sections[MIDDLE][code]) / abs(section(FREQUENCY, total, c_total, g_node, t_lag, f_peak))
+    gains = sorted(abs(sections[MIDDLE][code])
+                   / abs(section(FREQUENCY, total, c_total, g_node, t_lag, f_peak, c_lead=c_lead))
                    for code, total in zip(CODES, totals))
     gain = (gains[len(gains) // 2 - 1] + gains[len(gains) // 2]) / 2
 
     steps = [resistances[1 << bit] - resistances[0] for bit in range(BITS)]
     parameters = Parameters(gain=gain, f_peak=f_peak, q_peak=PEAK_Q, t_lag=t_lag, r_code0=resistances[0],
                             r_bit0=steps[0], r_bit1=steps[1], r_bit2=steps[2], r_bit3=steps[3], r_bit4=steps[4],
-                            rx=rx, c=c, cz=cz, g_node=g_node)
+                            rx=rx, c=c, cz=cz, g_node=g_node, c_lead=c_lead)
     if min(parameters.r_code0, *steps) <= 0:
         raise measure.MeasurementError(f"a resistance from the block figures is not positive: {parameters}")
 

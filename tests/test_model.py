@@ -15,7 +15,7 @@ RC = 31.8e-9
 OMEGA = 2 * math.pi * 5e6
 KNOWN = Parameters(gain=1.01, f_peak=90e6, q_peak=model.PEAK_Q, t_lag=0.7e-9, r_code0=4200.0, r_bit0=140.0,
                    r_bit1=270.0, r_bit2=530.0, r_bit3=1040.0, r_bit4=2050.0, rx=100.0, c=5.1e-12, cz=0.04e-12,
-                   g_node=1.8e-6)
+                   g_node=1.8e-6, c_lead=0.26e-12)
 
 
 # section: known answers
@@ -56,7 +56,8 @@ def synthetic_blocks(parameters, peaking=True):
         peak = section(frequency, 1.0, 0.0, 0.0, 0.0, parameters.f_peak, parameters.q_peak)
         copy = -peak if peaking else -1 / peak
         blocks.append({"zx": complex(parameters.rx, 1e-6 * abs(s)), "copy1": copy, "copy2": copy,
-                       "mirror": 1.0 + 0j, "yz": parameters.g_node + s * parameters.cz, "ycap": s * parameters.c})
+                       "mirror": 1.0 + 0j, "yz": parameters.g_node + s * parameters.cz, "ycap": s * parameters.c,
+                       "ylead": s * parameters.c_lead})
     sections = {index: [parameters.response(code, FREQUENCIES[index]) for code in CODES]
                 for index in (model.MIDDLE, model.HIGHEST)}
     return blocks, sections
@@ -69,6 +70,7 @@ def test_fit_recovers_known_parameters():
     assert found.f_peak == pytest.approx(KNOWN.f_peak, rel=1e-3)
     assert found.g_node == pytest.approx(KNOWN.g_node)
     assert found.c == pytest.approx(KNOWN.c) and found.cz == pytest.approx(KNOWN.cz)
+    assert found.c_lead == pytest.approx(KNOWN.c_lead)
     for code in (0, 13, 31):
         assert resistances[code] == pytest.approx(KNOWN.resistance(code), rel=1e-4)
     assert fit_error < 1e-4
