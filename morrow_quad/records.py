@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 from morrow_quad import measure
 from morrow_quad.model import check_osdi, derive, model_deck
 from morrow_quad.search import (CODES, FREQUENCY, ROOT, TARGET_DEG, Setup, SimulationError, alter_code, read_table,
@@ -150,7 +152,7 @@ def run_name(corner, temperature):
     return f"{corner}.{temperature:g}"
 
 
-def read_figures(path):
+def read_figures(path, names=FIGURES):
     try:
         lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
     except (OSError, UnicodeDecodeError) as error:
@@ -165,7 +167,7 @@ def read_figures(path):
         if not math.isfinite(value):
             raise measure.MeasurementError(f"{path}: '{line}' is not a figure")
         figures[match[1]] = value
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise measure.MeasurementError(f"{path} has no figure {missing[0]}")
     if figures["code"] not in CODES:
@@ -439,14 +441,60 @@ def collect_main(arguments):
     return 1 if failed else 0
 
 
+# trim over mismatch
+
+MISMATCH_FIGURES = ("code", "code_margin", "phase_deg", "step_max_deg")
+
+
+def mismatch_table(runs, corner):
+    """Per-sample trim figures of one corner's mismatch run, in sample order."""
+    folder = Path(runs) / corner / "spec" / "trim"
+    samples = sorted(folder.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rpartition("_")[2]))
+    if not samples:
+        raise measure.MeasurementError(f"{folder} holds no mismatch samples")
+    return [read_figures(sample / "command.log", MISMATCH_FIGURES) for sample in samples]
+
+
+def mismatch_main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m morrow_quad.records mismatch")
+    parser.add_argument("runs", type=Path)
+    parser.add_argument("corners", help="corner names, separated by spaces")
+    options = parser.parse_args(arguments)
+    try:
+        tables = {corner: mismatch_table(options.runs, corner) for corner in options.corners.split()}
+    except measure.MeasurementError as error:
+        print(f"mismatch record not collected: {error}", file=sys.stderr)
+        return 1
+
+    print("| corner | samples | code, least to greatest | code mean | code sigma | least margin | "
+          "samples at margin 2 or less | phase, least to greatest (deg) | largest step (deg) |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for corner, table in tables.items():
+        codes = np.array([row["code"] for row in table])
+        phases = [row["phase_deg"] for row in table]
+        margins = [row["code_margin"] for row in table]
+        print(f"| {corner} | {len(table)} | {codes.min():.0f} to {codes.max():.0f} | {codes.mean():.2f} | "
+              f"{codes.std(ddof=1) if len(codes) > 1 else 0:.2f} | {min(margins):.0f} | "
+              f"{sum(margin <= 2 for margin in margins)} | {min(phases):.2f} to {max(phases):.2f} | "
+              f"{max(row['step_max_deg'] for row in table):.2f} |")
+    for corner, table in tables.items():
+        counts = {}
+        for row in table:
+            counts[int(row["code"])] = counts.get(int(row["code"]), 0) + 1
+        print(f"{corner}: " + ", ".join(f"code {code} in {count}" for code, count in sorted(counts.items())))
+    return 0
+
+
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     if not arguments:
         return bench()
     if arguments[0] == "collect":
         return collect_main(arguments[1:])
-    print("usage: python3 -m morrow_quad.records [collect RUNS OUTPUT --corners ... --temperatures ...]",
-          file=sys.stderr)
+    if arguments[0] == "mismatch":
+        return mismatch_main(arguments[1:])
+    print("usage: python3 -m morrow_quad.records [collect RUNS OUTPUT --corners ... --temperatures ...]"
+          " [mismatch RUNS CORNERS]", file=sys.stderr)
     return 2
 
 

@@ -172,3 +172,30 @@ def test_collect_refuses_an_unknown_corner(tmp_path):
     code = records.main(["collect", str(tmp_path), str(tmp_path / "out"), "--corners", "nocorner",
                          "--temperatures", "27"])
     assert code == 2
+
+
+# trim over mismatch
+
+def write_sample(root, corner, index, text):
+    folder = root / corner / "spec" / "trim" / f"{corner}_sample_{index}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_mismatch_table_reads_every_sample_in_order(tmp_path):
+    for index, code in ((10, 7), (2, 5)):
+        write_sample(tmp_path, "slow", index,
+                     f"phase_deg = -89.6\nstep_max_deg = 1.69\ncode_margin = {code}\ncode = {code}\n")
+    table = records.mismatch_table(tmp_path, "slow")
+    assert [row["code"] for row in table] == [5, 7]
+
+
+def test_mismatch_table_refuses_a_sample_without_its_code(tmp_path):
+    write_sample(tmp_path, "fast", 1, "phase_deg = -89.6\nstep_max_deg = 1.69\ncode_margin = 6\n")
+    with pytest.raises(MeasurementError, match="no figure code"):
+        records.mismatch_table(tmp_path, "fast")
+
+
+def test_mismatch_table_refuses_a_corner_with_no_samples(tmp_path):
+    with pytest.raises(MeasurementError, match="no mismatch samples"):
+        records.mismatch_table(tmp_path, "fast")
