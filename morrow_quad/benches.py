@@ -49,6 +49,7 @@ def transient(setup, name, code, stop, circuit):
 def trim(setup):
     result = search(setup)
     return {"phase_deg": result.phase_deg, "step_max_deg": result.step_max_deg,
+            "step_min_deg": result.step_min_deg, "rising_steps": result.rising_steps,
             "code_margin": result.code_margin, "code": result.code}
 
 

@@ -70,15 +70,20 @@ class SearchResult:
     step_max_deg: float
     code_margin: int
     phase_deg: float
+    step_min_deg: float
+    rising_steps: int
 
     @classmethod
     def from_phases(cls, ac_phases, confirm_phases):
         if sorted(ac_phases) != list(CODES):
             raise measure.MeasurementError(f"AC phases for codes {sorted(ac_phases)}, not 0 to {CODES[-1]}")
         code = measure.nearest_code(confirm_phases, TARGET_DEG)
-        steps = [abs(wrap_deg(ac_phases[low + 1] - ac_phases[low])) for low in CODES[:-1]]
-        return cls(dict(ac_phases), dict(confirm_phases), code, max(steps), min(code, CODES[-1] - code),
-                   confirm_phases[code])
+
+        # The phase falls as the code rises; a step that does not fall breaks a binary search on a tester.
+        steps = [wrap_deg(ac_phases[low + 1] - ac_phases[low]) for low in CODES[:-1]]
+        sizes = [abs(step) for step in steps]
+        return cls(dict(ac_phases), dict(confirm_phases), code, max(sizes), min(code, CODES[-1] - code),
+                   confirm_phases[code], min(sizes), sum(step >= 0 for step in steps))
 
 
 def wrap_deg(degrees):

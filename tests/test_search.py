@@ -189,3 +189,12 @@ def test_main_fails_without_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert benches.main(["trim"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_result_counts_steps_that_do_not_fall():
+    ac = linear_phases()
+    ac[16], ac[17] = ac[17], ac[16]
+    result = SearchResult.from_phases(ac, {14: -88.9, 15: -90.4, 16: -91.6})
+    assert result.rising_steps == 1
+    assert result.step_min_deg == pytest.approx(1.3)
+    assert SearchResult.from_phases(linear_phases(), {14: -88.9, 15: -90.4, 16: -91.6}).rising_steps == 0
