@@ -97,11 +97,23 @@ CROSSING_BENCHES := trim function gain thd wake stability powerdown dc_align mod
 
 .PHONY: crossings cascode
 
-# Vds above Vdsat of every cascode on the schematic, at the three corners and the crossings
+# Headroom record on the schematic: Vds above Vdsat of every cascode, every device under one, the
+# tails and the VCM follower, in DC and at the signal's peaks. Each corner runs at the code that the
+# trim search chose there. Every figure goes to build/cascode/CORNER.txt, the worst of each group is
+# printed.
+CASCODE_CODES := tt:13 fast:23 slow:4 fast_hot_low:22 ss_bcs:23 ff_wcs:5 fs:13 sf:13
+
 cascode: netlist
-	@for corner in tt fast $(CROSSINGS); do \
-	  signoff sim crossings/morrow_quad.toml cascode --schematic --corner $$corner --samples 0 \
-	    --out $(BUILD)/cascode.$$corner | head -n 1 || exit 1; \
+	@rm -rf $(BUILD)/cascode && mkdir -p $(BUILD)/cascode
+	@for entry in $(CASCODE_CODES); do \
+	  corner=$${entry%%:*}; code=$${entry##*:}; \
+	  signoff sim crossings/morrow_quad.toml cascode --schematic --corner $$corner --samples 0 -j 1 \
+	    --at code=$$code --out $(BUILD)/cascode/$$corner >$(BUILD)/cascode/$$corner.log 2>&1 \
+	    || { cat $(BUILD)/cascode/$$corner.log; exit 1; }; \
+	  grep -h '^[a-z0-9_]* = ' $(BUILD)/cascode/$$corner/spec/cascode/*/run.log >$(BUILD)/cascode/$$corner.txt; \
+	  grep -q '^vcm_supply_slope = ' $(BUILD)/cascode/$$corner.txt \
+	    || { echo "$$corner: no figures"; exit 1; }; \
+	  echo "$$corner (code $$code)"; grep '^worst_\|^vcm_' $(BUILD)/cascode/$$corner.txt; \
 	done
 
 crossings: netlist layout

@@ -21,10 +21,12 @@ T {40 um route
 to five gates} 875 742 0 0 0.2 0.2 {layer=8}
 T {clamps VBPC
 to VDD} 710 116 0 0 0.2 0.2 {layer=8}
-T {20 kOhm, so the PMOS
-sources keep about 0.2 V} 1165 20 0 0 0.2 0.2 {layer=8}
-T {replica of the PMOS
-cascodes at 10 uA} 1045 176 0 0 0.2 0.2 {layer=8}
+T {replica of the PMOS sources,
+in triode under the diode} 1045 26 0 0 0.2 0.2 {layer=8}
+T {wide-swing diode at the
+cascodes' length, sets the
+sources at Vdsat plus about
+60 mV at every corner} 1045 176 0 0 0.2 0.2 {layer=8}
 T {2 pF against
 coupling from
 the sources} 875 182 0 0 0.2 0.2 {layer=8}
@@ -42,11 +44,12 @@ T {copies IREF} 1560 736 0 0 0.2 0.2 {layer=8}
 T {80 um route
 to every cell} 1685 742 0 0 0.2 0.2 {layer=8}
 T {one unit} 1910 116 0 0 0.2 0.2 {layer=8}
-T {replica of the sink
-cascodes at 10 uA} 1830 636 0 1 0.2 0.2 {layer=8}
-T {18 kOhm, the sinks keep
-about 0.18 V, set for
-the least distortion} 2035 706 0 0 0.2 0.2 {layer=8}
+T {wide-swing diode at the
+cascodes' length, sets the
+sinks at Vdsat plus about
+45 mV at every corner} 1830 606 0 1 0.2 0.2 {layer=8}
+T {replica of the sinks,
+in triode under the diode} 2035 716 0 0 0.2 0.2 {layer=8}
 T {clamps VBN
 to VSS} 2320 736 0 0 0.2 0.2 {layer=8}
 T {2 pF against
@@ -58,15 +61,19 @@ T {10 um route} 2925 742 0 0 0.2 0.2 {layer=8}
 T {clamps VB1
 to VSS} 3100 736 0 0 0.2 0.2 {layer=8}
 T {5 um route} 3215 462 0 0 0.2 0.2 {layer=8}
-T {one unit} 3280 116 0 1 0.2 0.2 {layer=8}
+T {self-cascode unit, so the
+replica current does not
+follow the supply} 3280 96 0 1 0.2 0.2 {layer=8}
 T {replica of XMF1,
-cancels its VGS} 3232 338 0 1 0.2 0.2 {layer=8}
+cancels its VGS; 2u
+long so that VCM stays
+within 10 mV of it} 3232 338 0 1 0.2 0.2 {layer=8}
 T {10 kOhm} 3365 421 0 0 0.2 0.2 {layer=8}
 T {10 kOhm} 3365 511 0 0 0.2 0.2 {layer=8}
 T {10 kOhm} 3365 601 0 0 0.2 0.2 {layer=8}
 T {10 kOhm} 3365 691 0 0 0.2 0.2 {layer=8}
-T {one unit into
-the follower} 3610 116 0 0 0.2 0.2 {layer=8}
+T {self-cascode unit
+into the follower} 3630 116 0 0 0.2 0.2 {layer=8}
 T {follower, VCM one
 VGS below VB1} 3532 338 0 1 0.2 0.2 {layer=8}
 T {turns XMF2 off} 3780 116 0 0 0.2 0.2 {layer=8}
@@ -76,8 +83,10 @@ T {1.35 pF Miller cap
 across XMF2} 3905 382 0 0 0.2 0.2 {layer=8}
 T {4.2 kOhm nulling,
 zero to the LHP} 3935 431 0 0 0.2 0.2 {layer=8}
-T {shunt device, sources
-what sink and load need} 4060 306 0 0 0.2 0.2 {layer=8}
+T {shunt device, sources what
+sink and load need; wide, so
+its VSG leaves XMF1 saturated
+at 1.08 V and -40 C} 4060 306 0 0 0.2 0.2 {layer=8}
 T {40 uA sink, XMF2 keeps
 30 uA to split the poles} 4060 736 0 0 0.2 0.2 {layer=8}
 T {clamps VCM
@@ -132,6 +141,9 @@ N 860 170 1030 170 {lab=VBPC}
 N 1030 0 1030 10 {lab=VDD}
 N 1030 70 1030 90 {}
 N 1030 120 1039 120 {lab=VDD}
+N 1030 40 1039 40 {lab=VDD}
+N 1039 40 1039 120 {lab=VDD}
+N 990 40 990 120 {lab=VBPC}
 N 1039 120 1039 160 {lab=VDD}
 N 1039 160 1150 160 {lab=VDD}
 N 1150 160 1150 0 {lab=VDD}
@@ -175,6 +187,10 @@ N 1900 760 1900 780 {lab=VSS}
 N 1900 650 1908 650 {lab=VSS}
 N 1908 650 1908 690 {lab=VSS}
 N 1908 690 2020 690 {lab=VSS}
+N 1860 730 1840 730 {lab=VBN}
+N 1840 730 1840 650 {lab=VBN}
+N 1900 730 1908 730 {lab=VSS}
+N 1908 690 1908 730 {lab=VSS}
 N 2020 690 2020 780 {lab=VSS}
 N 1900 470 1960 470 {lab=VBN}
 N 1900 600 2310 600 {lab=VBN}
@@ -198,8 +214,11 @@ N 3260 330 3240 330 {}
 N 3240 330 3240 280 {}
 N 3240 280 3300 280 {}
 N 3300 0 3300 80 {lab=VDD}
-N 3340 80 3340 170 {lab=VBP}
-N 3300 110 3300 300 {}
+N 3340 80 3340 170 {lab=VBV}
+N 3300 110 3300 140 {}
+N 3300 200 3300 300 {}
+N 3300 170 3275 170 {lab=VDD}
+N 3275 170 3275 0 {lab=VDD}
 N 3300 330 3306 330 {lab=VSS}
 N 3306 330 3306 395 {lab=VSS}
 N 3306 395 3446 395 {lab=VSS}
@@ -215,10 +234,13 @@ N 3200 470 3200 780 {lab=VSS}
 N 3300 250 3540 250 {}
 N 3540 250 3540 330 {}
 N 3540 330 3560 330 {}
-N 3340 170 3560 170 {lab=VBP}
+N 3340 170 3560 170 {lab=VBV}
 N 3600 0 3600 80 {lab=VDD}
-N 3560 80 3560 170 {lab=VBP}
-N 3600 110 3600 300 {}
+N 3560 80 3560 170 {lab=VBV}
+N 3600 110 3600 140 {}
+N 3600 200 3600 300 {}
+N 3600 170 3625 170 {lab=VDD}
+N 3625 170 3625 0 {lab=VDD}
 N 3600 330 3606 330 {lab=VSS}
 N 3606 330 3606 395 {lab=VSS}
 N 3606 395 3700 395 {lab=VSS}
@@ -266,6 +288,26 @@ N 4840 750 4840 780 {lab=VSS}
 N 4980 600 4980 690 {lab=VBPL}
 N 4980 750 4980 780 {lab=VSS}
 N 4600 720 4600 780 {lab=VSS}
+N 3000 0 3000 80 {lab=VDD}
+N 3000 110 3000 140 {}
+N 3000 170 3020 170 {lab=VDD}
+N 3020 170 3020 0 {lab=VDD}
+N 2960 80 2960 270 {lab=VBV}
+N 2960 270 3000 270 {lab=VBV}
+N 3000 200 3000 580 {lab=VBV}
+N 3040 0 3040 80 {lab=VDD}
+N 3080 80 3080 230 {}
+N 3040 110 3040 270 {lab=VBV}
+N 3040 270 3000 270 {lab=VBV}
+N 2920 300 2920 270 {lab=VBV}
+N 2920 270 2960 270 {lab=VBV}
+N 3000 640 3000 670 {}
+N 3000 730 3000 780 {lab=VSS}
+N 3000 610 3020 610 {lab=VSS}
+N 3020 610 3020 780 {lab=VSS}
+N 3000 700 3020 700 {lab=VSS}
+N 2960 610 2960 700 {lab=NREF}
+N 2960 700 2940 700 {lab=NREF}
 C {devices/ipin.sym} 420 390 0 0 {name=p1 lab=IREF}
 C {devices/ipin.sym} 40 400 0 0 {name=p2 lab=PD}
 C {devices/opin.sym} 1960 470 0 0 {name=p3 lab=VBN}
@@ -280,7 +322,7 @@ C {devices/lab_wire.sym} 800 580 0 0 {name=l1 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 440 700 0 0 {name=l2 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 2250 700 0 0 {name=l3 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 3030 700 0 0 {name=l4 sig_type=std_logic lab=PD}
-C {devices/lab_wire.sym} 3450 170 0 0 {name=l5 sig_type=std_logic lab=VBP}
+C {devices/lab_wire.sym} 3450 170 0 0 {name=l5 sig_type=std_logic lab=VBV}
 C {devices/lab_pin.sym} 3990 700 0 0 {name=l6 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 4210 700 0 0 {name=l7 sig_type=std_logic lab=PD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 700 0 0 {name=MPDN
@@ -325,16 +367,14 @@ l=2u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1030 40 0 0 {name=RBP
-w=1u
-l=76u
-b=0
-body=VSS
-model=rppd
-value=19.71k
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1010 120 0 0 {name=MP2
+C {sg13g2_pr/sg13_lv_pmos.sym} 1010 40 0 0 {name=MPSR
 w=4u
+l=1u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1010 120 0 0 {name=MPWD
+w=0.5u
 l=0.5u
 ng=1
 model=sg13_lv_pmos
@@ -345,19 +385,17 @@ l=1u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 650 0 0 {name=MN3
-w=4u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 650 0 0 {name=MNWD
+w=0.5u
 l=0.5u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1900 730 0 0 {name=RBN
-w=1u
-l=70u
-b=0
-body=VSS
-model=rppd
-value=18.16k
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 730 0 0 {name=MNSR
+w=4u
+l=1u
+ng=1
+model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3320 80 0 1 {name=MP4
 w=4u
@@ -365,10 +403,51 @@ l=1u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 330 0 0 {name=MR
+C {sg13g2_pr/sg13_lv_pmos.sym} 3320 170 0 1 {name=MP4C
+w=32u
+l=0.5u
+ng=4
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 80 0 0 {name=MPV
 w=4u
 l=1u
 ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 170 0 0 {name=MPVC
+w=32u
+l=0.5u
+ng=4
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 610 0 0 {name=MNVC
+w=32u
+l=0.5u
+ng=4
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 700 0 0 {name=MNV
+w=4.6u
+l=2u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3060 80 0 1 {name=MC8
+w=1u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/capa.sym} 2920 330 0 0 {name=CW12
+value=8f}
+C {devices/lab_pin.sym} 2920 360 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2940 700 0 0 {name=l22 sig_type=std_logic lab=NREF}
+C {devices/lab_wire.sym} 3000 400 0 0 {name=l23 sig_type=std_logic lab=VBV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 330 0 0 {name=MR
+w=8u
+l=2u
+ng=2
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3300 450 0 0 {name=RCM1
@@ -409,16 +488,22 @@ l=1u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3580 170 0 0 {name=MP5C
+w=32u
+l=0.5u
+ng=4
+model=sg13_lv_pmos
+spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3580 330 0 0 {name=MF1
-w=4u
-l=1u
-ng=1
+w=8u
+l=2u
+ng=2
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4030 270 0 0 {name=MF2
-w=8u
+w=48u
 l=0.5u
-ng=2
+ng=12
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4030 700 0 0 {name=MF3
@@ -546,6 +631,15 @@ l=3.6e-05
 model=cap_cmim
 spiceprefix=X}
 C {devices/lab_pin.sym} 4450 510 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {self-cascode NREF copy:
+plain mirrors gain 25 %/V
+from the supply; 4.6u gives
+the plain diode's current} 2870 486 0 1 0.2 0.2 {layer=8}
+T {self-cascode diode,
+the follower's own line} 2870 60 0 1 0.2 0.2 {layer=8}
+T {clamps VBV
+to VDD} 3090 116 0 0 0.2 0.2 {layer=8}
+T {60 um route} 2890 356 0 1 0.2 0.2 {layer=8}
 T {2 pF on VCM, keeps the output
 mirror's large swings at wake-up
 off the shared reference} 4250 520 0 0 0.2 0.2 {layer=8}
