@@ -61,9 +61,11 @@ T {10 um route} 2925 742 0 0 0.2 0.2 {layer=8}
 T {clamps VB1
 to VSS} 3100 736 0 0 0.2 0.2 {layer=8}
 T {5 um route} 3215 462 0 0 0.2 0.2 {layer=8}
-T {self-cascode unit, so the
-replica current does not
-follow the supply} 3280 96 0 1 0.2 0.2 {layer=8}
+T {self-cascode, so the replica
+current does not follow the
+supply; two units wide, so the
+follower's tail keeps 50 mV
+at 85 C} 3200 56 0 1 0.2 0.2 {layer=8}
 T {replica of XMF1,
 cancels its VGS; 2u
 long so that VCM stays
@@ -72,7 +74,7 @@ T {10 kOhm} 3365 421 0 0 0.2 0.2 {layer=8}
 T {10 kOhm} 3365 511 0 0 0.2 0.2 {layer=8}
 T {10 kOhm} 3365 601 0 0 0.2 0.2 {layer=8}
 T {10 kOhm} 3365 691 0 0 0.2 0.2 {layer=8}
-T {self-cascode unit
+T {self-cascode as XMP4,
 into the follower} 3630 116 0 0 0.2 0.2 {layer=8}
 T {follower, VCM one
 VGS below VB1} 3532 338 0 1 0.2 0.2 {layer=8}
@@ -288,26 +290,26 @@ N 4840 750 4840 780 {lab=VSS}
 N 4980 600 4980 690 {lab=VBPL}
 N 4980 750 4980 780 {lab=VSS}
 N 4600 720 4600 780 {lab=VSS}
-N 3000 0 3000 80 {lab=VDD}
-N 3000 110 3000 140 {}
-N 3000 170 3020 170 {lab=VDD}
-N 3020 170 3020 0 {lab=VDD}
-N 2960 80 2960 270 {lab=VBV}
-N 2960 270 3000 270 {lab=VBV}
-N 3000 200 3000 580 {lab=VBV}
-N 3040 0 3040 80 {lab=VDD}
-N 3080 80 3080 230 {}
-N 3040 110 3040 270 {lab=VBV}
-N 3040 270 3000 270 {lab=VBV}
-N 2920 300 2920 270 {lab=VBV}
-N 2920 270 2960 270 {lab=VBV}
-N 3000 640 3000 670 {}
-N 3000 730 3000 780 {lab=VSS}
-N 3000 610 3020 610 {lab=VSS}
-N 3020 610 3020 780 {lab=VSS}
-N 3000 700 3020 700 {lab=VSS}
-N 2960 610 2960 700 {lab=NREF}
-N 2960 700 2940 700 {lab=NREF}
+N 2640 0 2640 80 {lab=VDD}
+N 2640 110 2640 140 {}
+N 2640 170 2660 170 {lab=VDD}
+N 2660 170 2660 0 {lab=VDD}
+N 2600 80 2600 270 {lab=VBV}
+N 2600 270 2640 270 {lab=VBV}
+N 2640 200 2640 340 {lab=VBV}
+N 2820 0 2820 80 {lab=VDD}
+N 2860 80 2860 230 {}
+N 2820 110 2820 270 {lab=VBV}
+N 2820 270 2640 270 {lab=VBV}
+N 2560 270 2600 270 {lab=VBV}
+N 2640 400 2640 430 {}
+N 2640 490 2640 520 {lab=VSS}
+N 2640 370 2660 370 {lab=VSS}
+N 2640 460 2660 460 {lab=VSS}
+N 2660 370 2660 520 {lab=VSS}
+N 2640 520 2660 520 {lab=VSS}
+N 2600 370 2600 460 {lab=NREF}
+N 2600 460 2580 460 {lab=NREF}
 C {devices/ipin.sym} 420 390 0 0 {name=p1 lab=IREF}
 C {devices/ipin.sym} 40 400 0 0 {name=p2 lab=PD}
 C {devices/opin.sym} 1960 470 0 0 {name=p3 lab=VBN}
@@ -398,52 +400,53 @@ ng=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3320 80 0 1 {name=MP4
-w=4u
+w=8u
 l=1u
-ng=1
+ng=2
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3320 170 0 1 {name=MP4C
-w=32u
+w=64u
 l=0.5u
-ng=4
+ng=8
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2980 80 0 0 {name=MPV
-w=4u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2620 80 0 0 {name=MPV
+w=8u
 l=1u
-ng=1
+ng=2
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2980 170 0 0 {name=MPVC
-w=32u
+C {sg13g2_pr/sg13_lv_pmos.sym} 2620 170 0 0 {name=MPVC
+w=64u
 l=0.5u
-ng=4
+ng=8
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2980 610 0 0 {name=MNVC
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 370 0 0 {name=MNVC
 w=32u
 l=0.5u
 ng=4
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2980 700 0 0 {name=MNV
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 460 0 0 {name=MNV
 w=4.6u
 l=2u
 ng=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3060 80 0 1 {name=MC8
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 80 0 1 {name=MC8
 w=1u
 l=0.13u
 ng=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/capa.sym} 2920 330 0 0 {name=CW12
+C {devices/capa.sym} 2560 300 0 0 {name=CW12
 value=8f}
-C {devices/lab_pin.sym} 2920 360 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2940 700 0 0 {name=l22 sig_type=std_logic lab=NREF}
-C {devices/lab_wire.sym} 3000 400 0 0 {name=l23 sig_type=std_logic lab=VBV}
+C {devices/lab_pin.sym} 2560 330 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2640 520 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2580 460 0 0 {name=l22 sig_type=std_logic lab=NREF}
+C {devices/lab_wire.sym} 2710 270 0 0 {name=l23 sig_type=std_logic lab=VBV}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 330 0 0 {name=MR
 w=8u
 l=2u
@@ -483,15 +486,15 @@ model=rppd
 value=9.891k
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3580 80 0 0 {name=MP5
-w=4u
+w=8u
 l=1u
-ng=1
+ng=2
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3580 170 0 0 {name=MP5C
-w=32u
+w=64u
 l=0.5u
-ng=4
+ng=8
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3580 330 0 0 {name=MF1
@@ -634,12 +637,12 @@ C {devices/lab_pin.sym} 4450 510 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {self-cascode NREF copy:
 plain mirrors gain 25 %/V
 from the supply; 4.6u gives
-the plain diode's current} 2870 486 0 1 0.2 0.2 {layer=8}
+the plain diode's current} 2550 376 0 1 0.2 0.2 {layer=8}
 T {self-cascode diode,
-the follower's own line} 2870 60 0 1 0.2 0.2 {layer=8}
+the follower's own line} 2560 60 0 1 0.2 0.2 {layer=8}
 T {clamps VBV
-to VDD} 3090 116 0 0 0.2 0.2 {layer=8}
-T {60 um route} 2890 356 0 1 0.2 0.2 {layer=8}
+to VDD} 2870 116 0 0 0.2 0.2 {layer=8}
+T {60 um route} 2530 326 0 1 0.2 0.2 {layer=8}
 T {2 pF on VCM, keeps the output
 mirror's large swings at wake-up
 off the shared reference} 4250 520 0 0 0.2 0.2 {layer=8}
