@@ -101,7 +101,7 @@ CROSSING_BENCHES := trim function gain thd wake stability powerdown dc_align mod
 # tails and the VCM follower, in DC and at the signal's peaks. Each corner runs at the code that the
 # trim search chose there. Every figure goes to build/cascode/CORNER.txt, the worst of each group is
 # printed.
-CASCODE_CODES := tt:13 fast:23 slow:4 fast_hot_low:22 ss_bcs:23 ff_wcs:5 fs:13 sf:13
+CASCODE_CODES := tt:13 fast:23 slow:3 fast_hot_low:22 ss_bcs:23 ff_wcs:5 fs:13 sf:13
 
 cascode: netlist
 	@rm -rf $(BUILD)/cascode && mkdir -p $(BUILD)/cascode
