@@ -11,7 +11,7 @@ from morrow_quad import measure
 from morrow_quad.control import CLOCK_PERIOD, Burst, Plan, compile_logic, logic_lines, stimulus_lines
 from morrow_quad.model import model
 from morrow_quad.search import (BITS, FREQUENCY, SURROUNDINGS, TARGET_DEG, TIMESTEP, Setup, SimulationError,
-                                alter_code, deck, read_table, search, simulate, wrap_deg)
+                                alter_code, deck, load_override, read_table, search, simulate, wrap_deg)
 
 AWAKE = ["VPD pd_drive 0 0"]
 PD_FALL = 0.5e-6
@@ -100,7 +100,8 @@ def gain(setup):
     code = search(setup).code
     control = [*prelude(code, setup.vdd),
                "ac dec 40 0.5meg 20meg", "let gain = mag(i(viout)/i(viin))", "wrdata gain.txt gain"]
-    simulate(setup, "gain", deck(setup, f"morrow_quad gain bench at code {code}", AWAKE, control), ["gain.txt"])
+    circuit = [*AWAKE, *load_override()]
+    simulate(setup, "gain", deck(setup, f"morrow_quad gain bench at code {code}", circuit, control), ["gain.txt"])
     table = read_table(setup.folder / "gain.txt", ["frequency", "gain"])
     if not (math.isclose(table["frequency"][0], 0.5e6) and math.isclose(table["frequency"][-1], 20e6)):
         raise measure.MeasurementError("the gain sweep does not run from 0.5 to 20 MHz")
@@ -113,7 +114,7 @@ def thd(setup):
 
     # signoff's --at iamp=... lands in the header, ahead of the surroundings' own 20 uA, so it is set
     # again after them. The search keeps the rated amplitude, as a part is trimmed.
-    circuit = list(AWAKE)
+    circuit = [*AWAKE, *load_override()]
     if "SIGNOFF_IAMP" in os.environ:
         circuit.append(f".param iamp={float(os.environ['SIGNOFF_IAMP']):g}")
     time, iin, iout = transient(setup, "thd", code, stop, circuit)

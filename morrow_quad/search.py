@@ -216,11 +216,24 @@ def search_control(vdd, temperature=None):
 
 # search
 
+def load_override():
+    """The next stage's input level from signoff's --at load_fraction=..., which lands in the header
+    ahead of the surroundings' own default, so it is set again after them."""
+    text = os.environ.get("SIGNOFF_LOAD_FRACTION")
+    if text is None:
+        return []
+    try:
+        fraction = float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_LOAD_FRACTION is not a number: {text!r}") from None
+    return [f".param load_fraction={fraction:g}"]
+
+
 def search(setup, temperature=None):
     for stale in [setup.folder / "ac_phases.txt", *setup.folder.glob("confirm_*.txt")]:
         stale.unlink(missing_ok=True)
 
-    circuit = ["VPD pd_drive 0 0"]
+    circuit = ["VPD pd_drive 0 0", *load_override()]
     title = "morrow_quad trim search" + (f" at {temperature:g} C" if temperature is not None else "")
     simulate(setup, "search", deck(setup, title, circuit, search_control(setup.vdd, temperature)))
 

@@ -2,7 +2,7 @@
 * Every bench that uses the macro as it is includes this file. It needs the
 * parameters vdd and iref (from the corner) and sets defaults for the rest.
 
-.param fin=5e6 iamp=20e-6 code=16
+.param fin=5e6 iamp=20e-6 code=16 load_fraction=0.5
 
 * supplies
 VVDD vdd 0 {vdd}
@@ -23,7 +23,7 @@ VIIN exc iin 0
 * load: the next stage's input
 VIOUT load iout 0
 RLOAD load mid 1k
-VMID mid 0 {0.5*vdd}
+VMID mid 0 {load_fraction*vdd}
 CLOAD load 0 0.5p
 
 * trim code from vdd through 500 Ohm
