@@ -54,7 +54,7 @@ def block_circuit(vdd):
         "XMREFO iref refdiode vdd vdd sg13_lv_pmos w=4u l=2u ng=1", "",
         "* bias, awake for the AC analysis, waking for the transient",
         f"VPD pd 0 dc 0 PWL(0 {vdd:g} {PD_FALL:g} {vdd:g} {PD_FALL + 1e-9:g} 0)",
-        "XBIAS iref pd vbn vbp vbpc vbpl vcm vcm vdd vss quad_bias",
+        "XBIAS iref pd vbn vbp vbpc vbpl vcm vcm vdd vss x atie en quad_bias", "XCAPTIE atie 0 quad_cap",
         "EVCM vcmcopy 0 vcm 0 1", "",
         "* conveyor fed at X by the excitation's impedance, Z outputs held at VCM",
         "IX 0 xexc dc 0 ac 1", "RXEXC xexc 0 1meg", "CXEXC xexc 0 1p", "VIX xexc x 0",
@@ -65,7 +65,7 @@ def block_circuit(vdd):
         "XLOADED vcm y y w1 w2 vbn vbp vbpc vbpl vdd vss ccii_do",
         "VW1 w1 vcmcopy 0", "VW2 w2 vcmcopy dc 0 ac 1", "",
         "* output mirror fed at S, IOUT into the load's mid-supply",
-        "IS 0 s dc 0 ac 1", "XMIRROR s iout vcm s vbn vbp vbpc vbpl vdd vss out_mirror",
+        "IS 0 s dc 0 ac 1", "XMIRROR s iout vcm s vbn vbp vbpc vbpl vdd vss en out_mirror",
         "VMID mid 0 {0.5*vdd}", "VIOUT iout mid 0", "",
         "* C", "XCAP cap 0 quad_cap", "VCAP cap vcmcopy dc 0 ac 1",
     ]

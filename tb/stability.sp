@@ -5,7 +5,7 @@
 .subckt morrow_quad VDD VSS IREF PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IIN IOUT
 
 * bias and VCM, probe between VCM and VCMFB
-XBIAS IREF PD VBN VBP VBPC VBPL VCM VCMFB VDD VSS quad_bias
+XBIAS IREF PD VBN VBP VBPC VBPL VCM VCMFB VDD VSS IIN A EN quad_bias
 VLOOPVCM VCM VCMFB 0 AC 0
 ILOOPVCM VSS VCM 0 AC 0
 
@@ -24,7 +24,7 @@ VLOOPX2 X2 FB2 0 AC 0
 ILOOPX2 VSS X2 0 AC 0
 
 * output mirror, probe between S and FB
-XOUT S IOUT VCM FBS VBN VBP VBPC VBPL VDD VSS out_mirror
+XOUT S IOUT VCM FBS VBN VBP VBPC VBPL VDD VSS EN out_mirror
 VLOOPMIRROR S FBS 0 AC 0
 ILOOPMIRROR VSS S 0 AC 0
 .ends morrow_quad

@@ -13,7 +13,7 @@ XMREFO iref refdiode vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 * bias with PD low
 VPD pd_drive 0 0
 RPD pd_drive pd 500
-XBIAS iref pd vbn vbp vbpc vbpl vcm vcm vdd vss quad_bias
+XBIAS iref pd vbn vbp vbpc vbpl vcm vcm vdd vss x a en quad_bias
 
 * conveyor, X joined to FB and fed by the excitation with its AC off
 IEXC 0 exc 0

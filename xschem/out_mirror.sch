@@ -46,6 +46,21 @@ T {5 um route} 1315 149 0 0 0.2 0.2 {}
 T {5 um route} 1735 149 0 0 0.2 0.2 {}
 T {20 um to FB} 1315 289 0 0 0.2 0.2 {}
 T {40 um to pin} 1735 289 0 0 0.2 0.2 {}
+T {output hold-off: until EN rises, XMOP and XMON run into dump cascodes and IOUT carries nothing} 1600 -60 0 0 0.3 0.3 {}
+T {as XMOPC, so net8
+keeps its level} 2040 196 0 1 0.2 0.2 {}
+T {as XMOC} 2040 426 0 1 0.2 0.2 {}
+T {wide switches, so the output
+cascodes turn on within 3 ns
+while the dump cascodes
+still hold net8 and net9} 2240 606 0 1 0.2 0.2 {}
+T {about 0.9 uA, no switching
+charge on the dump gate} 2990 96 0 0 0.2 0.2 {}
+T {weak sink} 2960 666 0 0 0.2 0.2 {}
+T {weak, so the
+capacitor falls
+in about 40 ns} 3420 626 0 0 0.2 0.2 {}
+T {0.15 pF} 3520 506 0 0 0.2 0.2 {}
 N 20 0 1670 0 {}
 N 20 680 1670 680 {}
 N 470 0 470 80 {}
@@ -166,6 +181,87 @@ N 1950 210 1950 350 {}
 N 1950 350 1950 440 {}
 N 1950 440 1950 515 {}
 N 1950 515 1950 590 {}
+N 1670 0 3760 0 {}
+N 1670 680 3760 680 {}
+N 1720 150 2100 150 {}
+N 2100 150 2100 220 {}
+N 2100 280 2100 300 {}
+N 2100 350 2100 370 {}
+N 2100 430 2100 455 {}
+N 1720 455 2100 455 {}
+N 2300 0 2300 110 {}
+N 2300 140 2300 220 {}
+N 2300 170 2480 170 {}
+N 2480 170 2480 220 {}
+N 2480 170 2540 170 {}
+N 2390 170 2390 190 {}
+N 2300 280 2300 300 {}
+N 2480 280 2480 300 {}
+N 2300 300 2480 300 {}
+N 2390 300 2390 320 {}
+N 2300 400 2300 420 {}
+N 2480 400 2480 420 {}
+N 2300 400 2480 400 {}
+N 2390 400 2390 380 {}
+N 2300 480 2300 510 {}
+N 2480 480 2480 560 {}
+N 2300 510 2480 510 {}
+N 2280 510 2300 510 {}
+N 2390 510 2390 530 {}
+N 2480 590 2480 680 {}
+N 2260 110 2260 450 {}
+N 2520 250 2520 590 {}
+N 2200 330 2260 330 {}
+N 2640 0 2640 110 {}
+N 2640 140 2640 610 {}
+N 2640 640 2640 680 {}
+N 2520 350 2640 350 {}
+N 2640 200 2700 200 {}
+N 2700 200 2700 210 {}
+N 2900 0 2900 110 {}
+N 2900 140 2900 170 {}
+N 2900 230 2900 260 {}
+N 2900 245 3080 245 {}
+N 3080 245 3080 260 {}
+N 3080 245 3240 245 {}
+N 3200 245 3200 250 {}
+N 2900 320 2900 340 {}
+N 3080 320 3080 340 {}
+N 2900 340 3080 340 {}
+N 2990 340 2990 360 {}
+N 2900 400 2900 420 {}
+N 3080 400 3080 420 {}
+N 2900 400 3080 400 {}
+N 2990 400 2990 380 {}
+N 2900 480 2900 510 {}
+N 3080 480 3080 495 {}
+N 2900 495 3080 495 {}
+N 3080 495 3240 495 {}
+N 3200 495 3200 500 {}
+N 2900 570 2900 600 {}
+N 2900 660 2900 680 {}
+N 2860 290 2860 450 {}
+N 3120 290 3120 450 {}
+N 2860 370 2820 370 {}
+N 3360 110 3360 590 {}
+N 3400 0 3400 110 {}
+N 3400 140 3400 560 {}
+N 3400 590 3400 680 {}
+N 3400 350 3500 350 {}
+N 3500 350 3500 420 {}
+N 3500 480 3500 680 {}
+N 3500 350 3560 350 {}
+N 3560 110 3560 590 {}
+N 3600 0 3600 110 {}
+N 3600 140 3600 560 {}
+N 3600 590 3600 680 {}
+N 3600 350 3720 350 {}
+N 3600 250 3660 250 {}
+N 3720 110 3720 590 {}
+N 3760 0 3760 110 {}
+N 3760 140 3760 560 {}
+N 3760 590 3760 680 {}
+N 3760 250 3820 250 {}
 C {devices/iopin.sym} 900 300 0 1 {name=p1 lab=S}
 C {devices/iopin.sym} 1630 320 0 1 {name=p2 lab=IOUT}
 C {devices/ipin.sym} 680 250 0 1 {name=p3 lab=VCM}
@@ -261,7 +357,7 @@ l=0.5u
 ng=6
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1630 400 0 0 {name=l3 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1630 400 0 0 {name=l3 sig_type=std_logic lab=VBNO}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1690 110 0 1 {name=MOP
 w=24u
 l=1u
@@ -275,7 +371,7 @@ l=0.5u
 ng=6
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1710 250 0 1 {name=l5 sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 1710 250 0 1 {name=l5 sig_type=std_logic lab=VBPCO}
 C {devices/capa.sym} 130 230 0 1 {name=CW1
 value=4f}
 C {devices/capa.sym} 1070 650 0 1 {name=CW2
@@ -298,3 +394,204 @@ C {devices/capa.sym} 1300 320 0 0 {name=CW10
 value=4f}
 C {devices/capa.sym} 1720 320 0 0 {name=CW11
 value=6f}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 250 0 0 {name=MOPD
+w=24u
+l=0.5u
+ng=6
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2060 250 0 0 {name=l6 sig_type=std_logic lab=VBPCD}
+C {devices/lab_pin.sym} 2100 250 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 300 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 400 0 0 {name=MOND
+w=24u
+l=0.5u
+ng=6
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2100 350 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2060 400 0 0 {name=l10 sig_type=std_logic lab=VBND}
+C {devices/lab_pin.sym} 2100 400 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 110 0 0 {name=MHP
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2540 170 0 1 {name=l12 sig_type=std_logic lab=VBPCO}
+C {devices/capa.sym} 2390 220 0 0 {name=CW12
+value=5f}
+C {devices/lab_pin.sym} 2390 250 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 250 0 0 {name=MGPN
+w=2u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 250 0 1 {name=MGPP
+w=2u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2300 250 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2480 250 0 0 {name=l15 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2390 320 0 1 {name=l16 sig_type=std_logic lab=VBPC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 450 0 0 {name=MGNN
+w=2u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 450 0 1 {name=MGNP
+w=2u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2300 450 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2480 450 0 0 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2390 380 0 1 {name=l19 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2280 510 0 0 {name=l20 sig_type=std_logic lab=VBNO}
+C {devices/capa.sym} 2390 560 0 0 {name=CW13
+value=5f}
+C {devices/lab_pin.sym} 2390 590 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 590 0 1 {name=MHN
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/ipin.sym} 2200 330 0 0 {name=p11 lab=EN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2620 110 0 0 {name=MEP
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 640 0 0 {name=MEN
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2600 110 0 0 {name=l22 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2600 640 0 0 {name=l23 sig_type=std_logic lab=EN}
+C {devices/capa.sym} 2700 240 0 0 {name=CW14
+value=4f}
+C {devices/lab_pin.sym} 2700 270 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 110 0 0 {name=MHQS
+w=1u
+l=4u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2860 110 0 0 {name=l25 sig_type=std_logic lab=VBP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2920 200 0 1 {name=MHQ
+w=0.3u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2940 200 0 1 {name=l26 sig_type=std_logic lab=DUMP}
+C {devices/lab_pin.sym} 2900 200 0 0 {name=l27 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3240 245 0 1 {name=l28 sig_type=std_logic lab=VBPCD}
+C {devices/capa.sym} 3200 280 0 0 {name=CW15
+value=5f}
+C {devices/lab_pin.sym} 3200 310 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 290 0 0 {name=MGQN
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 290 0 1 {name=MGQP
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2900 290 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3080 290 0 0 {name=l31 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2990 360 0 1 {name=l32 sig_type=std_logic lab=VBPC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 450 0 0 {name=MGDN
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 450 0 1 {name=MGDP
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2900 450 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3080 450 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2990 380 0 1 {name=l35 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 3240 495 0 1 {name=l36 sig_type=std_logic lab=VBND}
+C {devices/capa.sym} 3200 530 0 0 {name=CW16
+value=5f}
+C {devices/lab_pin.sym} 3200 560 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 540 0 0 {name=MHD
+w=0.3u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2860 540 0 0 {name=l38 sig_type=std_logic lab=DUMPB}
+C {devices/lab_pin.sym} 2900 540 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 630 0 1 {name=MHDS
+w=0.3u
+l=8u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2940 630 0 1 {name=l40 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2900 630 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3120 370 0 1 {name=l42 sig_type=std_logic lab=DUMPB}
+C {devices/lab_pin.sym} 2820 370 0 0 {name=l43 sig_type=std_logic lab=DUMP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3380 110 0 0 {name=MSLP
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3380 590 0 0 {name=MSLN
+w=0.3u
+l=8u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 3360 350 0 0 {name=l44 sig_type=std_logic lab=EN}
+C {sg13g2_pr/cap_cmim.sym} 3500 450 0 0 {name=CSL
+w=10e-6
+l=10e-6
+model=cap_cmim
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3580 110 0 0 {name=MDBP
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3580 590 0 0 {name=MDBN
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 3660 250 0 1 {name=l45 sig_type=std_logic lab=DUMPB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3740 110 0 0 {name=MDP
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 590 0 0 {name=MDN
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 3820 250 0 1 {name=l46 sig_type=std_logic lab=DUMP}

@@ -19,8 +19,8 @@ T {long, to match
 the mirrors} 730 736 0 0 0.2 0.2 {layer=8}
 T {40 um route
 to five gates} 875 742 0 0 0.2 0.2 {layer=8}
-T {clamps VBPC
-to VDD} 710 116 0 0 0.2 0.2 {layer=8}
+T {clamps VBPC to VDD
+until VBN is up} 710 116 0 0 0.2 0.2 {layer=8}
 T {20 kOhm, so the PMOS
 sources keep about 0.2 V} 1165 20 0 0 0.2 0.2 {layer=8}
 T {replica of the PMOS
@@ -94,6 +94,49 @@ lower leg} 4720 666 0 0 0.2 0.2 {layer=8}
 T {2.9 pF decoupling} 4855 752 0 0 0.2 0.2 {layer=8}
 T {80 um route
 to every cell} 4995 742 0 0 0.2 0.2 {layer=8}
+T {wake-up sequence and power-down ties} 5180 -70 0 0 0.35 0.35 {}
+T {resets the detect
+in power-down} 5140 116 0 1 0.2 0.2 {layer=8}
+T {about 0.9 uA, long
+so it copies VBP weakly} 5420 116 0 0 0.2 0.2 {layer=8}
+T {wide, so it pulls down
+once VBN nears the
+cascodes' VGS} 5420 736 0 0 0.2 0.2 {layer=8}
+T {5 um route} 5455 550 0 1 0.2 0.2 {layer=8}
+T {releases VBPC
+after VBN} 5660 116 0 0 0.2 0.2 {layer=8}
+T {40 um route
+to XMC3} 5695 290 0 1 0.2 0.2 {layer=8}
+T {ramp current,
+as XMDP} 5840 116 0 0 0.2 0.2 {layer=8}
+T {holds the ramp at VSS
+until VBN is up} 5840 736 0 0 0.2 0.2 {layer=8}
+T {5 um route} 5865 290 0 1 0.2 0.2 {layer=8}
+T {0.7 pF, about 0.4 us
+to the inverter's
+threshold} 5980 560 0 0 0.2 0.2 {layer=8}
+T {long, so the slow ramp
+costs little through
+current} 6160 116 0 0 0.2 0.2 {layer=8}
+T {30 um route
+to the ties} 6195 550 0 1 0.2 0.2 {layer=8}
+T {ties IIN to VCM,
+under 0.5 kOhm} 6360 246 0 0 0.2 0.2 {layer=8}
+T {ties node A to VCM} 6360 566 0 0 0.2 0.2 {layer=8}
+T {20 um route} 6485 170 0 1 0.2 0.2 {layer=8}
+T {20 um route} 6485 510 0 1 0.2 0.2 {layer=8}
+T {ramp current,
+as XMDP} 6620 116 0 0 0.2 0.2 {layer=8}
+T {holds the ramp at VSS
+while the ties are closed} 6620 736 0 0 0.2 0.2 {layer=8}
+T {5 um route} 6645 290 0 1 0.2 0.2 {layer=8}
+T {0.7 pF, about 0.4 us} 6760 560 0 0 0.2 0.2 {layer=8}
+T {long, as XMI1P} 6940 116 0 0 0.2 0.2 {layer=8}
+T {5 um route} 6965 290 0 1 0.2 0.2 {layer=8}
+T {sharp edge
+for EN} 7140 116 0 0 0.2 0.2 {layer=8}
+T {100 um route
+to out_mirror} 7175 550 0 1 0.2 0.2 {layer=8}
 N 0 0 4050 0 {lab=VDD}
 N 0 780 4980 780 {lab=VSS}
 N 40 400 100 400 {lab=PD}
@@ -125,7 +168,7 @@ N 720 700 720 780 {lab=VSS}
 N 860 580 860 690 {lab=NREF}
 N 860 750 860 780 {lab=VSS}
 N 700 0 700 80 {lab=VDD}
-N 660 80 660 230 {}
+N 620 80 660 80 {}
 N 700 110 700 170 {lab=VBPC}
 N 700 170 860 170 {lab=VBPC}
 N 860 170 1030 170 {lab=VBPC}
@@ -266,6 +309,76 @@ N 4840 750 4840 780 {lab=VSS}
 N 4980 600 4980 690 {lab=VBPL}
 N 4980 750 4980 780 {lab=VSS}
 N 4600 720 4600 780 {lab=VSS}
+N 4050 0 7120 0 {lab=VDD}
+N 4980 780 7120 780 {lab=VSS}
+N 3730 230 5160 230 {}
+N 5160 80 5160 230 {}
+N 5200 0 5200 80 {lab=VDD}
+N 5200 110 5200 170 {}
+N 5200 170 5400 170 {}
+N 5400 0 5400 80 {lab=VDD}
+N 5400 110 5400 670 {}
+N 5400 700 5400 780 {lab=VSS}
+N 5400 500 5470 500 {}
+N 5470 500 5470 530 {}
+N 5400 400 5600 400 {}
+N 5600 80 5600 700 {}
+N 5640 0 5640 80 {lab=VDD}
+N 5640 110 5640 670 {lab=VBNUP}
+N 5640 700 5640 780 {lab=VSS}
+N 5640 400 5700 400 {lab=VBNUP}
+N 5640 240 5710 240 {lab=VBNUP}
+N 5710 240 5710 270 {lab=VBNUP}
+N 5600 620 5780 620 {}
+N 5780 620 5780 700 {}
+N 5820 0 5820 80 {lab=VDD}
+N 5820 110 5820 670 {}
+N 5820 700 5820 780 {lab=VSS}
+N 5820 240 5880 240 {}
+N 5880 240 5880 270 {}
+N 5820 400 5960 400 {}
+N 5960 400 5960 470 {}
+N 5960 530 5960 780 {lab=VSS}
+N 5960 400 6100 400 {}
+N 6100 80 6100 700 {}
+N 6140 0 6140 80 {lab=VDD}
+N 6140 110 6140 670 {}
+N 6140 700 6140 780 {lab=VSS}
+N 6140 500 6210 500 {}
+N 6210 500 6210 530 {}
+N 6140 330 6300 330 {}
+N 6300 200 6300 600 {}
+N 6340 140 6340 170 {lab=IIN}
+N 6340 230 6340 400 {lab=VCM}
+N 6340 315 6400 315 {lab=VCM}
+N 6340 460 6340 520 {lab=A}
+N 6340 150 6500 150 {lab=IIN}
+N 6340 490 6500 490 {lab=A}
+N 6300 600 6560 600 {}
+N 6560 600 6560 700 {}
+N 6600 0 6600 80 {lab=VDD}
+N 6600 110 6600 670 {}
+N 6600 700 6600 780 {lab=VSS}
+N 6600 240 6660 240 {}
+N 6660 240 6660 270 {}
+N 6600 400 6740 400 {}
+N 6740 400 6740 470 {}
+N 6740 530 6740 780 {lab=VSS}
+N 6740 400 6880 400 {}
+N 6880 80 6880 700 {}
+N 6920 0 6920 80 {lab=VDD}
+N 6920 110 6920 670 {}
+N 6920 700 6920 780 {lab=VSS}
+N 6920 240 6980 240 {}
+N 6980 240 6980 270 {}
+N 6920 400 7080 400 {}
+N 7080 80 7080 700 {}
+N 7120 0 7120 80 {lab=VDD}
+N 7120 110 7120 670 {lab=EN}
+N 7120 700 7120 780 {lab=VSS}
+N 7120 400 7200 400 {lab=EN}
+N 7120 500 7190 500 {lab=EN}
+N 7190 500 7190 530 {lab=EN}
 C {devices/ipin.sym} 420 390 0 0 {name=p1 lab=IREF}
 C {devices/ipin.sym} 40 400 0 0 {name=p2 lab=PD}
 C {devices/opin.sym} 1960 470 0 0 {name=p3 lab=VBN}
@@ -549,3 +662,154 @@ C {devices/lab_pin.sym} 4450 510 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {2 pF on VCM, keeps the output
 mirror's large swings at wake-up
 off the shared reference} 4250 520 0 0 0.2 0.2 {layer=8}
+C {devices/lab_pin.sym} 620 80 0 0 {name=l21 sig_type=std_logic lab=VBNUP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5180 80 0 0 {name=MDR
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5380 80 0 0 {name=MDP
+w=1u
+l=4u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 5360 80 0 0 {name=l22 sig_type=std_logic lab=VBP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5380 700 0 0 {name=MDN
+w=2u
+l=0.5u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 5360 700 0 0 {name=l23 sig_type=std_logic lab=VBN}
+C {devices/capa.sym} 5470 560 0 0 {name=CW12
+value=2.5f}
+C {devices/lab_pin.sym} 5470 590 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5620 80 0 0 {name=MIDP
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5620 700 0 0 {name=MIDN
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 5700 400 0 1 {name=l25 sig_type=std_logic lab=VBNUP}
+C {devices/capa.sym} 5710 300 0 0 {name=CW13
+value=6f}
+C {devices/lab_pin.sym} 5710 330 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 80 0 0 {name=MR1P
+w=1u
+l=4u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 5780 80 0 0 {name=l27 sig_type=std_logic lab=VBP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 700 0 0 {name=MR1N
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/capa.sym} 5880 300 0 0 {name=CW14
+value=2.5f}
+C {devices/lab_pin.sym} 5880 330 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 5960 500 0 0 {name=CR1
+w=20e-6
+l=20e-6
+model=cap_cmim
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6120 80 0 0 {name=MI1P
+w=0.5u
+l=1u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6120 700 0 0 {name=MI1N
+w=0.5u
+l=1u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/capa.sym} 6210 560 0 0 {name=CW15
+value=5f}
+C {devices/lab_pin.sym} 6210 590 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6320 200 0 0 {name=MTI
+w=8u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6320 430 2 1 {name=MTA
+w=8u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 6340 200 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 6340 430 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/iopin.sym} 6340 140 0 0 {name=p11 lab=IIN}
+C {devices/iopin.sym} 6340 520 0 0 {name=p12 lab=A}
+C {devices/lab_pin.sym} 6400 315 0 1 {name=l32 sig_type=std_logic lab=VCM}
+C {devices/capa.sym} 6500 180 0 0 {name=CW19
+value=4f}
+C {devices/lab_pin.sym} 6500 210 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 6500 520 0 0 {name=CW20
+value=4f}
+C {devices/lab_pin.sym} 6500 550 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6580 80 0 0 {name=MR2P
+w=1u
+l=4u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 6560 80 0 0 {name=l35 sig_type=std_logic lab=VBP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6580 700 0 0 {name=MR2N
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/capa.sym} 6660 300 0 0 {name=CW16
+value=2.5f}
+C {devices/lab_pin.sym} 6660 330 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 6740 500 0 0 {name=CR2
+w=20e-6
+l=20e-6
+model=cap_cmim
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6900 80 0 0 {name=MI2P
+w=0.5u
+l=1u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6900 700 0 0 {name=MI2N
+w=0.5u
+l=1u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/capa.sym} 6980 300 0 0 {name=CW17
+value=2.5f}
+C {devices/lab_pin.sym} 6980 330 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7100 80 0 0 {name=MI3P
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7100 700 0 0 {name=MI3N
+w=0.5u
+l=0.13u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/opin.sym} 7200 400 0 0 {name=p13 lab=EN}
+C {devices/capa.sym} 7190 560 0 0 {name=CW18
+value=12f}
+C {devices/lab_pin.sym} 7190 590 0 1 {name=l38 sig_type=std_logic lab=VSS}
