@@ -119,8 +119,9 @@ def log_problems(text):
 
 def simulate(setup, name, text, outputs=()):
     setup.folder.mkdir(parents=True, exist_ok=True)
-    for output in outputs:
-        (setup.folder / output).unlink(missing_ok=True)
+    for pattern in outputs:
+        for stale in setup.folder.glob(pattern):
+            stale.unlink()
     (setup.folder / ".spiceinit").write_text(spiceinit())
     deck_path = setup.folder / f"{name}.sp"
     log_path = setup.folder / f"{name}.log"
@@ -133,8 +134,10 @@ def simulate(setup, name, text, outputs=()):
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=setup.folder, env=environment,
                               stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
 
+    # Source stepping alone sometimes misses the operating point, falling back to a transient or
+    # failing outright, so any run with problems is repeated once with gmin stepping as well.
     problems = log_problems(log_path.read_text(errors="replace"))
-    if problems and OPTIONS in text and all("transient op" in problem.lower() for problem in problems):
+    if problems and OPTIONS in text:
         return simulate(setup, name, text.replace(OPTIONS, FALLBACK_OPTIONS), outputs)
     if done.returncode or problems:
         reason = problems[0] if problems else f"exit code {done.returncode}"
@@ -212,12 +215,10 @@ def search_control(vdd, temperature=None):
 # search
 
 def search(setup, temperature=None):
-    for stale in [setup.folder / "ac_phases.txt", *setup.folder.glob("confirm_*.txt")]:
-        stale.unlink(missing_ok=True)
-
     circuit = ["VPD pd_drive 0 0"]
     title = "morrow_quad trim search" + (f" at {temperature:g} C" if temperature is not None else "")
-    simulate(setup, "search", deck(setup, title, circuit, search_control(setup.vdd, temperature)))
+    simulate(setup, "search", deck(setup, title, circuit, search_control(setup.vdd, temperature)),
+             ["ac_phases.txt", "confirm_*.txt"])
 
     table = read_table(setup.folder / "ac_phases.txt", ["code", "phase"])
     ac_phases = {round(code): phase for code, phase in zip(table["code"], table["phase"])}
