@@ -122,11 +122,8 @@ def log_problems(text):
     return [line.strip() for line in text.splitlines() if any(word in line.lower() for word in LOG_PROBLEMS)]
 
 
-def simulate(setup, name, text, outputs=()):
-    setup.folder.mkdir(parents=True, exist_ok=True)
-    for pattern in outputs:
-        for stale in setup.folder.glob(pattern):
-            stale.unlink()
+def run_ngspice(setup, name, text):
+    """One batch run of a deck in the setup's folder; the exit code and the log's path."""
     (setup.folder / ".spiceinit").write_text(spiceinit())
     deck_path = setup.folder / f"{name}.sp"
     log_path = setup.folder / f"{name}.log"
@@ -138,14 +135,33 @@ def simulate(setup, name, text, outputs=()):
     with open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=setup.folder, env=environment,
                               stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    return done.returncode, log_path
+
+
+def source_stepping_holds(setup, name, text):
+    """A lone operating point of the deck under source stepping alone. Where it fails, every analysis
+    of the deck would fail it again and fall back to a transient, which takes minutes in all."""
+    probe = text[:text.index(".control")] + ".control\nop\n.endc\n.end\n"
+    returncode, log_path = run_ngspice(setup, f"{name}_probe", probe)
+    return not returncode and not log_problems(log_path.read_text(errors="replace"))
+
+
+def simulate(setup, name, text, outputs=()):
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    if OPTIONS in text and ".control" in text and not source_stepping_holds(setup, name, text):
+        text = text.replace(OPTIONS, FALLBACK_OPTIONS)
+    for pattern in outputs:
+        for stale in setup.folder.glob(pattern):
+            stale.unlink()
+    returncode, log_path = run_ngspice(setup, name, text)
 
     # Source stepping alone sometimes misses the operating point, falling back to a transient or
     # failing outright, so any run with problems is repeated once with gmin stepping as well.
     problems = log_problems(log_path.read_text(errors="replace"))
     if problems and OPTIONS in text:
         return simulate(setup, name, text.replace(OPTIONS, FALLBACK_OPTIONS), outputs)
-    if done.returncode or problems:
-        reason = problems[0] if problems else f"exit code {done.returncode}"
+    if returncode or problems:
+        reason = problems[0] if problems else f"exit code {returncode}"
         raise SimulationError(f"ngspice failed in {name}: {reason} (see {log_path})")
     return log_path
 
