@@ -152,7 +152,8 @@ mismatch: netlist layout
 	@cat $(BUILD)/mismatch/results.txt
 
 # The next stage's input level, outside CI: gain and THD with the load returned to a fraction of VDD
-# other than one half, at tt, slow and fast, one run folder per bench and corner in build/load_range.
+# other than one half, at tt, slow and fast, one run folder per bench and corner in build/load_range,
+# from records/load_range.toml, which holds the specification's rows alone.
 LOAD_CORNERS := tt slow fast
 LOAD_FRACTIONS := 0.3,0.35,0.4,0.45,0.55,0.6,0.65
 
@@ -161,7 +162,7 @@ LOAD_FRACTIONS := 0.3,0.35,0.4,0.45,0.55,0.6,0.65
 load_range: netlist layout
 	@rm -rf $(BUILD)/load_range && mkdir -p $(BUILD)/load_range
 	@for corner in $(LOAD_CORNERS); do for bench in gain thd; do echo "$$bench $$corner"; done; done \
-	  | xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/morrow_quad.toml $$0 --corner $$1 --samples 0 -j 1 \
+	  | xargs -P $(JOBS) -n 2 sh -c 'signoff sim records/load_range.toml $$0 --corner $$1 --samples 0 -j 1 \
 	      --at load_fraction=$(LOAD_FRACTIONS) --out $(BUILD)/load_range/$$0.$$1 >$(BUILD)/load_range/$$0.$$1.log 2>&1; \
 	      echo "exit $$? $$0 $$1" >>$(BUILD)/load_range/$$0.$$1.log'
 	@grep -h "^exit\|^gain \|^thd " $(BUILD)/load_range/*.log

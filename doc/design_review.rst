@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice. Findings R1 to R8 come from reading the plan and recomputing its
 budgets before any circuit existed, and a second reading of the plan and the specification added
 three cases (C1 to C3). The first cut was then reviewed from its netlists and sign-off run, which
-gave the second round, D1 to D6. Each line gives the failing case, its severity, the fix and the
+gave the second round, D1 to D6. The drawn core, the model and the logic were reviewed in a third
+round (E1 to E13), and the plan's changes after it were read once more (F1 to F5). Each line gives the failing case, its severity, the fix and the
 run that covers it now. Unless a line says otherwise, status figures are the worst over tt, slow
 and fast from ``signoff run signoff/morrow_quad.toml`` with ccii_do, trim_bank and quad_cap
 extracted (capacitance only) and quad_bias and out_mirror as schematics.
@@ -159,3 +160,167 @@ Second round
      - none
      - The plan now states 8 cores.
      - The closing note of each change gives the wall time of .ci/run and its cores.
+
+Third round
+-----------
+
+The third round read the design after the core was drawn and the model and the logic had landed:
+operating points of every transistor at tt, slow and fast, a power-down and wake-up deck, the
+blocks with resistance extracted once, the model against the transistors at other frequencies, the
+control bench with an off-by-one counter, and CI on a fresh machine. Every sign-off row was met at
+the time, so each finding lies where no row looked. Status figures are the worst over tt, slow and
+fast from ``signoff run signoff/morrow_quad.toml`` with ccii_do, trim_bank and quad_cap extracted
+(capacitance only) and quad_bias and out_mirror as schematics, unless the line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - E1
+     - The gain at 20 MHz rises as the reference and the supply fall: 1.163 at the fast corner
+       with 1.08 V and 9 uA, 1.146 at ss with bcs passives there, THD -39.4 and -38.8 dBc. The
+       sign-off corners pair the fast corner with 11 uA, which hides it.
+     - misses gain_high and thd inside the specification's ranges
+     - A 0.263 pF lead capacitor across R, a fifth MIM in quad_cap beside C, whose time constant
+       is RC times Cp/C at every corner and code. Bias lines from wide-swing replicas (E2, E3)
+       give node A more room. No current added for the gain (doc/failures.rst, "Gain at 20 MHz
+       with a low reference and supply").
+     - Own rows gain_high_low_reference 1.026 and thd_low_reference -42.4 dBc (fast, 1.08 V,
+       9 uA); gain_high 1.000, gain_low 0.967, thd -47.1 dBc. The crossings at 9 and 11 uA are in
+       doc/crossings.rst. The THD target of -46 dBc at 9 uA and 1.08 V is not met.
+   * - E2
+     - The PMOS current sources of both conveyors and of out_mirror sit 5 to 50 mV below Vdsat,
+       because VBPC is a fixed rppd drop.
+     - spends output resistance and copy accuracy unseen
+     - VBPC from a replica of source and cascode with a wide-swing diode (quad_bias).
+     - Headroom record (``make cascode``, doc/crossings.rst): sources 56 to 72 mV above Vdsat at
+       DC and at the peaks at every corner and crossing. output_resistance 465 kOhm, node_a_resistance
+       89.5 R.
+   * - E3
+     - The sinks and the node A cascode reach triode at the swing's low peak.
+     - THD and node A resistance at their edge at slow and 1.08 V
+     - VBN from a replica of the sinks with a wide-swing diode.
+     - Headroom record: sinks 38 to 48 mV above Vdsat at DC but 0 to 9 mV at the peaks, and the
+       node A stack -49 to -68 mV at the low peak at fast_hot_low and ss_bcs. Open: the stack
+       needs a higher VCM, which in turn needs a wider input pair for the tail (listed in
+       signoff/pending).
+   * - E4
+     - The bias wakes in the wrong order: PMOS sources conduct before the sinks, S rises to the
+       supply and IOUT pushes 121 uA into the next stage at tt.
+     - six times the signal peak at the next stage's input
+     - VBPC stays clamped until a detect sees VBN up; IIN and node A are tied to VCM until the
+       loops settle; IOUT's output branch runs into dump cascodes until EN, which a second ramp
+       raises last.
+     - Own row wake_peak 23.9 uA (slow) against 30 uA; wake rows below 0.0005 % and 0.0002 ns.
+   * - E5
+     - IIN and node A float in power-down, and IIN swings from -0.30 to +0.74 V with the
+       excitation running.
+     - outside the excitation DAC's compliance
+     - Ties to the VCM line, which its clamp holds at VSS in power-down.
+     - Own rows sleep_iin_low and sleep_iin_high: -0.017 and +0.017 V (slow). The planted fault
+       iin_tie_gate (the ties' gate on the other ramp's line) is caught by sleep_iin_high.
+   * - E6
+     - The VCM follower is 59 mV into triode at slow, VCM sits 25 mV off its replica and moves
+       0.25 V per volt of supply.
+     - VCM and every DC alignment drift with the supply
+     - Wider follower device, follower and replica at 8u/2u, self-cascode copies for the
+       replica current from a new line VBV.
+     - Headroom record: VCM within 7 mV of its replica and 0.065 to 0.080 V/V at every corner.
+       The follower's tail is a self-cascode whose lower device runs below Vdsat by design.
+       dc_x1, dc_x2 and dc_s below 0.55 mV.
+   * - E7
+     - At slow the chosen code ran from 2 to 6 over 100 mismatch samples, with a margin of exactly
+       2 in 8.
+     - about 0.4 % of parts below the specification's margin
+     - trim_bank's fixed part shortened from 2 x 31.8 um to 2 x 30.0 um after the gain fix,
+       which centres the crossing with the lag included.
+     - trim_margin 5 (slow); codes 5 at slow, 14 at tt and 25 at fast. The 100-sample record is
+       in doc/crossings.rst (``make mismatch``).
+   * - E8
+     - Single vias in trim_bank's switch paths add about 246 Ohm to code 0.
+     - R31/R0 1.664 at slow with resistance extracted, against 1.70
+     - trim_bank's layout is redrawn with via arrays in the next stage of the work.
+     - Open, with the drawing of the whole macro. trim_bank's row with capacitance only: 1.741
+       (slow).
+   * - E9
+     - ccii_do's layout: one pair drain carries the MIM's wire, and the TAIL well reaches the cell
+       edge with no ring.
+     - unequal drains; wells merge when the cell is mirrored
+     - ccii_do's layout is redrawn in the next stage of the work.
+     - Open, with the drawing of the whole macro.
+   * - E10
+     - The model's gain is flat while the transistors peak at 20 MHz, and no row judges it.
+     - model gain 9 % off at 20 MHz
+     - The model carries the lead capacitor, the R path's lag and the copies' peaking, all from
+       block runs at its corner, and a release delay before its wake-up.
+     - Own row model_gain 0.0142 against 0.03; model_phase 0.299 deg. The short output copy is
+       caught by model_gain_low (the agreement row can't see it, doc/failures.rst).
+   * - E11
+     - The control bench accepts READY within one clock period, so an off-by-one counter passes
+       but for rounding.
+     - a wrong wake-up schedule unseen
+     - A quarter period; burst and rst_n timed as asynchronous inputs; ivlng found from the
+       ngspice installation.
+     - tests/test_control.py runs the bench on copies with the counter one cycle early and late,
+       and both fail. control_bench 0, setup slack 8.85 ns (the rst_n bound).
+   * - E12
+     - The trim procedure states the wrong step and no reject limits.
+     - good parts rejected on a tester
+     - The datasheet's trim procedure gives each corner's smallest and largest step, the reject
+       limits, a budget for measurement error, the access path and the binary search.
+     - doc/datasheet.md, figures from the sign-off run; own row trim_monotonic (no step that does
+       not fall) holds the binary search.
+   * - E13
+     - matplotlib is imported by the records code and installed by no line of .ci/run.
+     - CI fails on a fresh machine
+     - requirements.txt lists every imported package, and ``make function`` and ``make check``
+       install it first.
+     - .ci/run on a clean clone; ``make test`` once in an empty virtual environment.
+
+The changed plan, read once more
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - F1
+     - IIN and node A held at VSS would recharge C through R at wake-up, 110 to 140 uA at IOUT.
+     - four times the wake bound
+     - The ties hold them at the VCM line, which rises from VSS with VCM, and open only once X1
+       and X2 are within 20 mV of VCM (0.25 to 0.30 us after PD falls; ties open at 0.48 to 0.79
+       us).
+     - wake_peak 23.9 uA; wake rows met.
+   * - F2
+     - Ordering the bias lines alone does not bound IOUT while the loops settle.
+     - the 30 uA bound unreachable
+     - IOUT's output branch is steered into dump cascodes until EN, 0.78 to 1.24 us after PD
+       falls, after the ties have opened.
+     - wake_peak, in both directions, with the excitation running.
+   * - F3
+     - A conveyor copy in the direct path would match nothing, since the first conveyor adds
+       almost no lag.
+     - the gain remedy misplaced
+     - The remedy acts on the R path itself: a lead capacitor across R (E1).
+     - gain_high and the own rows at 9 uA and 1.08 V.
+   * - F4
+     - The trim centring did not close at the slow end once the lag was counted.
+     - trim_margin fails at slow under mismatch
+     - Centred after the gain remedy, on the whole macro with the lag included (E7).
+     - trim_margin; the 100-sample record.
+   * - F5
+     - Capacitance-only extraction can't see trim_bank's wiring resistance.
+     - about 2 codes unseen
+     - A rule-script row on the fewest cuts in trim_bank's switch paths and a recorded run with
+       resistance extracted, with the layout redrawn in the next stage of the work.
+     - Open, with the drawing of the whole macro.

@@ -288,3 +288,122 @@ fast, and the sum of the five bit steps gives every code within 0.12 %.
 The first block deck held 32 trim banks, one for each code. Its operating point ran for more than
 five minutes, where 2, 4 and 8 banks took 1.5, 3 and 7 s, so the deck now steps one bank through the
 codes with alter, in 5 s.
+
+Gain at 20 MHz with a low reference and supply
+----------------------------------------------
+
+With the core extracted and the code re-chosen, the highest gain from 0.5 to 20 MHz read 1.163 at
+the fast corner with 1.08 V and 9 uA, and 1.146 at ss with bcs passives, 1.08 V and 9 uA (``signoff
+sim signoff/morrow_quad.toml gain --corner fast --at vdd=1.08 --at iref=9e-6``, and the crossing
+configuration at ss_bcs). An AC run of the macro with sense sources on each copy, at the fast case
+and code 22, split the rise at 20 MHz into its parts: the first conveyor's copies peak by 4.4 %,
+the output mirror by 1.9 %, and the second conveyor's copies, taken from the current that enters
+trim_bank at node A, by 7.6 % with 5.9 degrees of lag. X2's input impedance is inductive (265 + j346
+Ohm at 20 MHz), and the current that it puts into the capacitance on X2 (mostly the 1.7 pF
+compensation MIM) comes back out of the X device, which the Z copies then follow. With an ideal
+resistor in place of trim_bank the second conveyor's lag fell to 1.6 degrees, so most of it is the
+bank's own distributed capacitance.
+
+Three remedies were tried in scratch decks on the extracted core (variants of its netlist, not
+kept), each at eleven combinations of corner, supply and reference with the code chosen again:
+
+- A smaller compensation MIM in both conveyors (34 um down to 20 and 14 um) took the fast case to
+  1.116 at 14 um, but the X1 loop's margin fell to -4 to +19 degrees at every corner.
+- Twice the first-stage current in the second conveyor alone, with its MIM at 28 um, reached only
+  1.131, for 80 uA more.
+- A lead capacitor across the fixed part of R (0.6 and 0.8 pF) cancelled the lag at the fast end,
+  but at wcs passives and low codes it over-cancelled: gain 0.897 at slow with 11 uA. Its time
+  constant follows the fixed part's share of R, which is largest at the low codes that wcs
+  passives choose.
+
+The fix is a lead capacitor across the whole of R, from node A to X2, placed in quad_cap beside C as
+a fifth MIM (0.263 pF at tt). Its time constant R Cp is RC times Cp/C, and the trim holds RC, so it
+stays the same at every corner and code while Cp/C is a ratio of like MIMs. It cancels the bank's
+lag and the middle of the second conveyor's, draws no current and leaves every loop's margin as it
+was. The scratch decks gave 0.956 to 1.037 over the eleven cases with 0.28 pF. On the extracted
+core, with the bias lines below, the fast case now reads 1.026 and the ss case 1.010 (``signoff
+sim signoff/morrow_quad.toml gain --corner fast --at vdd=1.08 --at iref=9e-6``, and the crossing
+configuration at ss_bcs).
+
+Crossing centred by scaling R
+-----------------------------
+
+The first attempt at moving the crossing up by two codes shortened every rppd unit by 4.5 % (1.8 to
+1.72 um, fixed part 31.8 to 30.56 um), so that R spans exactly 0.7 to 1.4 of a lower nominal R.
+trim_bank's block row then failed at slow, with R31/R0 at 1.697 against at least 1.70
+(``signoff run signoff/trim_bank.toml``), because the on gates' resistance did not scale with the
+units. The fix shortens the fixed part alone, to two halves of 30.0 um (3.93 kOhm against the
+switched units' 4.16 kOhm), which moves the crossing up by about 1.8 codes and widens the span with
+the gates counted: R31/R0 now reads 1.741 at slow and 1.970 at fast. The chosen code is 5 at slow,
+14 at tt and 25 at fast.
+
+THD with a low reference
+------------------------
+
+After the gain fix, THD at 1.08 V and 9 uA read -39.5 dBc at the fast corner and -38.8 dBc at ss
+with bcs passives (``signoff sim ... thd``). VCM comes from an rppd drop fed from IREF, so it falls
+with both the reference and the bcs passives, to 0.296 V at the ss case, and node A's stack runs
+out of room at the swing's low peak (0.207 V there). In scratch decks a longer VCM resistor string
+gave -41.6 dBc at 0.328 V and -43.2 dBc at 0.362 V, a higher VBN alone -39.7 dBc, and an ideal
+resistor in place of trim_bank changed nothing, so the gates are not the cause. The bias lines from
+wide-swing replicas (next entry) bring the two cases to -42.4 and -41.6 dBc, inside the -40 dBc
+limit, with own rows on the fast case. The target of -46 dBc there is not met; a VCM that follows a
+replica of node A's NMOS stack instead of an rppd drop, with a wider input pair to give the tail
+the room, is the remedy left open.
+
+Bias lines from wide-swing replicas
+-----------------------------------
+
+VBPC and VBN came from a diode over a fixed rppd drop, which does not follow Vdsat: the PMOS sources
+sat 5 to 61 mV below Vdsat at every corner and the sinks reached triode at the swing's peaks. Each
+line now comes from a replica of the stack it protects, a source or sink copy in triode under a
+wide-swing diode at the cascode's length (tb/cascode.sp, ``make cascode``). The VCM follower's
+replica copies also moved about 25 % per volt of supply in plain NMOS mirrors, which moved VCM 0.18
+V/V; self-cascode copies from a new line, VBV, bring it to 0.065 to 0.080 V/V. A one-unit tail
+self-cascode kept only 23 mV at fast, and two units give 81 mV. With XMF1 and XMR at 16u/1u, VCM
+sat 10 to 14 mV above its replica at fast and 1.32 V; at 8u/2u the offset is -6.9 to +5.2 mV. The
+sources leaving triode take about 19 uA more, and VBV 10 uA (supply 740 uA at tt). Moving the PMOS
+sources out of triode took the room from the IOUT cascode when the load sits at VDD/2 with 1.08 V
+(-22 mV at the peak at fast_hot_low). Those figures are from the schematic of quad_bias with the
+core extracted.
+
+Wake-up kicks at the output
+---------------------------
+
+Holding IOUT off by switching only the output cascodes' gates left XMON's and XMOP's drains at the
+rails, and at release they were recharged from IOUT: +25.7 uA, and +38.7 uA with wider switches
+(scratch probe decks at tt). The output branch's current now runs into dump cascodes while EN is
+low, so those drains keep their level. Letting the dump cascodes go on the same edge as EN coupled
+the output cascodes' gate swing into the floating dump gates, which moved 0.15 to 0.29 V and kept
+the current (+33 to +43 uA). The dump gates are now released about 20 to 40 ns after EN and pulled
+to the rails by weak sources. wake_peak reads 19.4 uA at tt, 23.9 at slow and 19.5 at fast against
+153, 84 and 132 uA before (``signoff sim signoff/morrow_quad.toml wake_peak``).
+
+Operating point at slow under source stepping alone
+---------------------------------------------------
+
+With the wake-up sequence in quad_bias, source stepping alone missed the operating point at the
+slow corner, and every one of the trim search's 32 AC runs fell back to a transient operating point
+before the whole deck was repeated with gmin stepping: about 4 minutes for one search against 1
+at tt. Taking the new sequencing devices out again did not restore it, so the failure is not one
+device's. The simulation code now runs one operating point under source stepping alone before each
+deck and takes gmin stepping at once where it fails, so the search at slow takes about 1.5 minutes
+(``signoff sim signoff/morrow_quad.toml trim --corner slow``). The retry of a failed deck with gmin
+stepping stays.
+
+A model without the peaking
+---------------------------
+
+A single lag fitted to the 20 MHz rise put the model's gain at 0.5 MHz 0.044 too low, because part
+of the rise is the copies' own peaking, which a constant gain can't carry. The model now has a
+second-order peaking term fitted from the direct path's block figures, and the lag written as a
+fixed time (as an inductance over R it spread 20 % over the codes). With the lead capacitor the
+model carries Cp as well, from the current into quad_cap's B pin in the block run.
+
+The output-copy fault and the model's agreement
+-----------------------------------------------
+
+The planted short output copy leaves the model's agreement with the transistors at 0.0134 (tt),
+because the model's parameters come from the same faulty mirror block. The model bench therefore
+also prints the model's own lowest gain at 0.5, 5 and 20 MHz, held by the own row model_gain_low at
+the specification's 0.89, which the fault fails with 0.823.
