@@ -101,7 +101,10 @@ doc/%_layout.png: $(BUILD)/layout/%.gds
 JOBS ?= $(shell nproc)
 CROSSINGS := slow fast_hot_low ss_bcs ff_wcs fs sf
 CROSSING_REFERENCES := 9e-6 11e-6
-CROSSING_BENCHES := trim function gain thd wake stability powerdown dc_align model ccii_do_iz trim_bank_ratio quad_cap_c
+CROSSING_BENCHES := trim function gain thd wake stability powerdown dc_align model wake_peak sleep_iin
+
+# The drawn blocks' own decks have a bias of their own, so they run once at each crossing.
+CROSSING_BLOCKS := ccii_do_iz trim_bank_ratio quad_cap_c
 
 .PHONY: crossings cascode
 
@@ -126,11 +129,12 @@ cascode: netlist
 
 crossings: netlist layout model
 	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
-	@for corner in $(CROSSINGS); do for iref in $(CROSSING_REFERENCES); do for bench in $(CROSSING_BENCHES); do \
-	  echo "$$bench $$corner $$iref"; done; done; done \
-	  | xargs -P $(JOBS) -n 3 sh -c 'signoff sim crossings/morrow_quad.toml $$0 --corner $$1 --at iref=$$2 --samples 0 -j 1 \
-	      --out $(BUILD)/crossings/$$0.$$1.$$2 >$(BUILD)/crossings/$$0.$$1.$$2.log 2>&1; \
-	      echo "exit $$? $$0 $$1 iref=$$2" >>$(BUILD)/crossings/$$0.$$1.$$2.log'
+	@for corner in $(CROSSINGS); do \
+	  for iref in $(CROSSING_REFERENCES); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner $$iref"; done; done; \
+	  for bench in $(CROSSING_BLOCKS); do echo "$$bench $$corner corner"; done; done \
+	  | xargs -P $(JOBS) -n 3 sh -c 'at=$$([ $$2 = corner ] || echo --at iref=$$2); \
+	      signoff sim crossings/morrow_quad.toml $$0 --corner $$1 $$at --samples 0 -j 1 --out $(BUILD)/crossings/$$0.$$1.$$2 \
+	      >$(BUILD)/crossings/$$0.$$1.$$2.log 2>&1; echo "exit $$? $$0 $$1 iref=$$2" >>$(BUILD)/crossings/$$0.$$1.$$2.log'
 	@cat $(BUILD)/crossings/*.log >$(BUILD)/crossings/results.txt
 	@cat $(BUILD)/crossings/results.txt
 

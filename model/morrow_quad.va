@@ -14,42 +14,42 @@ module morrow_quad(VDD, VSS, IREF, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IIN, I
     // model --corner tt, core extracted); the bench derives its own at every corner.
 
     // gain of the section at 5 MHz, set apart from the shape terms below
-    parameter real gain = 1.00275 from (0:inf);
+    parameter real gain = 1.00093 from (0:inf);
 
     // peaking of the conveyors' and the output mirror's copies, a second-order section
-    parameter real f_peak = 94.05e6 from (0:inf);
+    parameter real f_peak = 95.76e6 from (0:inf);
     parameter real q_peak = 2 from (0.5:inf);
 
     // lag of the R path against the direct path, a first-order all-pass
-    parameter real t_lag = 0.7171e-9 from [0:inf);
+    parameter real t_lag = 0.6955e-9 from [0:inf);
 
     // pole 1/((R(code) + Rx2)(C + Cz12)), R at code 0 plus each bit's step, and node A's conductance
-    parameter real r_code0 = 4178.12 from (0:inf);
-    parameter real r_bit0 = 139.228 from [0:inf);
-    parameter real r_bit1 = 264.41 from [0:inf);
-    parameter real r_bit2 = 513.936 from [0:inf);
-    parameter real r_bit3 = 1009.28 from [0:inf);
-    parameter real r_bit4 = 1986.13 from [0:inf);
-    parameter real rx = 96.9072 from [0:inf);
-    parameter real c = 5.08812e-12 from (0:inf);
-    parameter real cz = 0.04357e-12 from [0:inf);
-    parameter real g_node = 1.79867e-6 from [0:inf);
+    parameter real r_code0 = 3965.58 from (0:inf);
+    parameter real r_bit0 = 139.395 from [0:inf);
+    parameter real r_bit1 = 264.378 from [0:inf);
+    parameter real r_bit2 = 513.517 from [0:inf);
+    parameter real r_bit3 = 1008.11 from [0:inf);
+    parameter real r_bit4 = 1983.57 from [0:inf);
+    parameter real rx = 93.6074 from [0:inf);
+    parameter real c = 5.1011e-12 from (0:inf);
+    parameter real cz = 0.04331e-12 from [0:inf);
+    parameter real g_node = 1.5465e-6 from [0:inf);
 
     // lead capacitor from node A to X2, across R
-    parameter real c_lead = 0.263e-12 from [0:inf);
+    parameter real c_lead = 0.2646e-12 from [0:inf);
 
     // wake-up after PD falls: the output stage is released after t_release, then settles
-    parameter real t_release = 0 from [0:inf);
-    parameter real t_wake = 152.6e-9 from (0:inf);
+    parameter real t_release = 940e-9 from [0:inf);
+    parameter real t_wake = 27.23e-9 from (0:inf);
 
     // pins: input held at VCM, output resistance, reference and supply currents (the supply figures
     // are the typical ones of the supply and powerdown benches)
     localparam real vcm = 0.40;
     localparam real r_in = 100;
-    localparam real r_out = 340e3;
+    localparam real r_out = 478e3;
     localparam real r_ref = 40e3;
-    localparam real i_active = 712e-6;
-    localparam real i_sleep = 0.08e-6;
+    localparam real i_active = 741e-6;
+    localparam real i_sleep = 0.15e-6;
     localparam real g_leak = 1e-12;
 
     // Internal nodes carry currents as voltages over r_state.
