@@ -31,7 +31,7 @@ load trim_bank
 set pitch 4.3
 set apart 0.6
 set unit_length 1.8
-set fixed_length 30.0
+set fixed_length 28.2
 set unit_top [expr {$unit_length + 0.86}]
 set fixed_bottom [expr {$unit_top - $fixed_length - 0.86}]
 set low_head {0.045 0.335}

@@ -835,6 +835,7 @@ spiceprefix=X}
 C {devices/capa.sym} 6210 560 0 0 {name=CW15
 value=5f}
 C {devices/lab_pin.sym} 6210 590 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 6300 330 0 1 {name=l250 sig_type=std_logic lab=TIE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6320 200 0 0 {name=MTI
 w=8u
 l=0.13u

@@ -6,7 +6,7 @@ from pathlib import Path
 
 # unit segment and fixed part, all 4 um wide
 UNIT = {"w": "4u", "l": "1.8u"}
-FIXED = {"w": "4u", "l": "30.0u"}
+FIXED = {"w": "4u", "l": "28.2u"}
 
 # transmission gate widths in um, LSB first: scaled with bit weight so carries stay exact
 NMOS_WIDTH = [192, 96, 48, 24, 12]
@@ -94,7 +94,7 @@ def draw():
         sheet.resistor(f"RF{index}", x, FIXED)
         sheet.wire(x + 60, CHAIN_Y, x + PITCH, CHAIN_Y)
         x += PITCH
-    sheet.text("fixed part in two halves, 3.9 kOhm, a little\nunder the switched units so that the span\nwith the on gates stays near 2:1", 120, 60)
+    sheet.text("fixed part in two halves, 3.7 kOhm, a little\nunder the switched units so that the span\nwith the on gates stays near 2:1", 120, 60)
 
     # switched segments, MSB next to the fixed part so the widest gate sits where the swing is least
     for bit, count in segments:

@@ -20,23 +20,23 @@ T {Typed out by xschem/trim_bank.py from its size tables: edit the script, not t
 N 40 0 100 0 {}
 C {sg13g2_pr/rppd.sym} 130 0 3 0 {name=RF1
 w=4u
-l=30.0u
+l=28.2u
 b=0
 body=VSS
 model=rppd
-value=1965
+value=1848
 spiceprefix=X}
 N 160 0 340 0 {}
 C {sg13g2_pr/rppd.sym} 370 0 3 0 {name=RF2
 w=4u
-l=30.0u
+l=28.2u
 b=0
 body=VSS
 model=rppd
-value=1965
+value=1848
 spiceprefix=X}
 N 400 0 580 0 {}
-T {fixed part in two halves, 3.9 kOhm, a little
+T {fixed part in two halves, 3.7 kOhm, a little
 under the switched units so that the span
 with the on gates stays near 2:1} 120 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 610 0 3 0 {name=R4_0

@@ -16,8 +16,9 @@ second-generation current conveyors, a resistor and a grounded capacitor:
 The magnitude is 1 at every frequency and the phase runs from 0 at DC to -180 degrees at high
 frequency. It passes -90 degrees exactly at the pole, so we hold RC at 31.8 ns (1/(2 pi 5 MHz)).
 The passives' corners alone move the pole by 8 to 10 trim codes (12 to 15 degrees), far more than
-the 3 degrees allowed, so R is trimmed per part by a 5-bit code, from 0.7 R at code 0 to 1.4 R at
-code 31.
+the 3 degrees allowed, so R is trimmed per part by a 5-bit code, from about 0.7 R at code 0 to 1.4 R
+at code 31. A small lead capacitor Cp across R cancels the lag of the R path against the direct
+path, which would otherwise raise the gain at 20 MHz (see Block diagram).
 
 ## Block diagram
 
@@ -29,20 +30,28 @@ code 31.
              +---------------+   |                 |  |   |          X2   |
                                  | node A          |  |   +-----------+---+
                                  +---[ trim_bank R ]--|---------------+
+                                 +---[ quad_cap Cp ]--|---------------+
                                  |                 |  |
                          quad_cap [ C ]            +--+-- S ---> out_mirror ---> IOUT
-                                 |
+                                 |                                   (EN)
                                 VSS
-  quad_bias: IREF and PD in; VBN, VBP, VBPC, VBPL and VCM out (VCM from a flipped-voltage follower)
+  quad_bias: IREF and PD in; VBN, VBP, VBPC, VBPL and VCM out (VCM from a flipped-voltage follower);
+             the power-down ties on IIN and node A, and EN, which releases IOUT last at wake-up
 
   clk, rst_n, burst, trim_code[4:0] ---> quad_ctrl ---> PD, TRIM4..TRIM0 ---> macro
                                                    \--> READY
 ```
 
-The input conveyor holds IIN at VCM (near 0.40 V) and copies Iin twice, once into the sum node S
+The input conveyor holds IIN at VCM (near 0.35 V) and copies Iin twice, once into the sum node S
 and once into node A. At node A the copy splits between C to ground and R to X2, which the second
 conveyor holds at VCM. The second conveyor returns the current in R to S twice, so S carries the
 all-pass current, and out_mirror copies it to IOUT while it holds S at VCM.
+
+The second conveyor's input impedance is inductive, and the trim bank has capacitance of its own
+along its length, so the current in R lags that of an ideal resistor by about 1 ns and the gain
+rises towards 20 MHz, most when the reference and the supply are low. Cp, 0.26 pF from node A to X2,
+gives R a lead of R Cp. The trim sets RC to 31.8 ns, and Cp and C are the same MIM side by side, so
+R Cp stays at 31.8 ns times Cp/C (1.6 ns) at every corner and code.
 
 ## Pins
 
@@ -52,8 +61,8 @@ all-pass current, and out_mirror copies it to IOUT while it holds S at VCM.
 | IREF | input | 10 uA reference current sunk by the macro, opened while PD is high |
 | PD | input | power-down, high is off |
 | TRIM0..TRIM4 | input | trim code, TRIM4 is the MSB |
-| IIN | input | excitation current, low impedance at VCM |
-| IOUT | output | quadrature current, high impedance |
+| IIN | input | excitation current, low impedance at VCM while awake; tied to VSS through the VCM line in power-down |
+| IOUT | output | quadrature current, high impedance; carries no current from PD rising until 0.8 to 1.2 us after PD falls |
 
 Both pin currents are counted positive into the pin. Every phase in this datasheet is that of
 Iout against Iin, so -90 degrees means that IOUT lags.
@@ -107,49 +116,76 @@ The runs are:
 
 | parameter | limit | min | typ | max | unit | view | run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| phase at 5 MHz, whole macro after wake-up | -93 to -87 | -90.57 | -90.57 | -90.22 | deg | extracted core | A |
-| phase at 5 MHz at the chosen code | -93 to -87 | -90.57 | -90.57 | -90.22 | deg | extracted core | A |
-| phase, 10 mismatch samples at tt | -93 to -87 | -90.57 | | -89.40 | deg | extracted core | A |
-| current gain, 0.5 to 20 MHz | 0.89 to 1.12 | 0.979 | 0.982 to 1.100 | 1.109 | | extracted core | A |
-| highest gain, fast corner at 1.08 V (own row) | at most 1.12 | | | 1.119 | | extracted core | A |
-| THD at 5 MHz, 20 uA peak | below -40 | -57.9 | -57.9 | -49.0 | dBc | extracted core | A |
-| active supply current (tt only) | at most 800 | | 712 | | uA | extracted core | A |
-| power-down current at 85 C | at most 2 | 0.024 | 0.078 | 0.271 | uA | extracted core | A |
+| phase at 5 MHz, whole macro after wake-up | -93 to -87 | -90.32 | -89.70 | -89.70 | deg | extracted core | A |
+| phase at 5 MHz at the chosen code | -93 to -87 | -90.32 | -89.70 | -89.70 | deg | extracted core | A |
+| phase, 10 mismatch samples at tt | -93 to -87 | -90.20 | | -89.50 | deg | extracted core | A |
+| current gain, 0.5 to 20 MHz | 0.89 to 1.12 | 0.967 | 0.970 to 1.000 | 1.000 | | extracted core | A |
+| highest gain, fast corner at 1.08 V (own row) | at most 1.12 | | | 1.004 | | extracted core | A |
+| highest gain, fast corner at 1.08 V and 9 uA (own row) | at most 1.12 | | | 1.026 | | extracted core | A |
+| THD at 5 MHz, 20 uA peak | below -40 | -60.8 | -60.8 | -47.1 | dBc | extracted core | A |
+| THD, fast corner at 1.08 V and 9 uA (own row) | below -40 | | | -42.4 | dBc | extracted core | A |
+| active supply current (tt only) | at most 800 | | 741 | | uA | extracted core | A |
+| power-down current at 85 C | at most 2 | 0.053 | 0.150 | 0.539 | uA | extracted core | A |
 | amplitude error 2 us after PD falls | at most 5 | | below 0.001 | below 0.001 | % | extracted core | A |
 | zero-crossing error 2 us after PD falls | at most 3 | | below 0.001 | below 0.001 | ns | extracted core | A |
-| largest step between adjacent codes | at most 2.5 | 1.59 | 1.67 | 1.67 | deg | extracted core | A |
-| largest step, 10 mismatch samples at tt | at most 2.5 | 1.64 | | 1.70 | deg | extracted core | A |
-| chosen code from the nearer end | at least 2 | 4 | 13 | 13 | codes | extracted core | A |
-| phase margin, X1 follower loop | at least 45 | 60.2 | 70.2 | 77.7 | deg | extracted core | A |
-| phase margin, X2 follower loop | at least 45 | 67.6 | 74.5 | 80.1 | deg | extracted core | A |
-| phase margin, VCM follower | at least 45 | 78.7 | 80.8 | 84.6 | deg | extracted core | A |
-| phase margin, output mirror loop (own row) | at least 45 | 62.0 | 74.0 | 81.0 | deg | extracted core | A |
-| X1, X2 and S against VCM in DC (own rows) | within 20 | 0.18 | 0.20 | 0.43 | mV | extracted core | A |
-| node A resistance over R (own row) | at least 30 | 75 | 87 | 102 | | extracted core | A |
-| phase with the 27 C code held, -40 to 85 C (stretch) | within 6 | 0.83 | 1.23 | 1.23 | deg from -90 | extracted core | A |
-| output resistance at 1 MHz (stretch) | at least 100 | 340 | 376 | 434 | kOhm | extracted core | A |
-| model against transistors, phase at 5 MHz | at most 1.5 | 0.23 | 0.23 | 0.27 | deg | model and extracted core | A |
+| largest \|Iout\| from PD falling to READY (own row) | at most 30 | 19.4 | 19.4 | 23.9 | uA | extracted core | A |
+| IIN with PD high and the excitation running (own rows) | -0.1 to 0.6 | -0.017 | -0.014 to 0.015 | 0.017 | V | extracted core | A |
+| largest step between adjacent codes | at most 2.5 | 1.63 | 1.73 | 1.73 | deg | extracted core | A |
+| largest step, 10 mismatch samples at tt | at most 2.5 | 1.71 | | 1.77 | deg | extracted core | A |
+| steps whose phase does not fall (own row) | none | | 0 | 0 | | extracted core | A |
+| chosen code from the nearer end | at least 2 | 5 | 14 | 14 | codes | extracted core | A |
+| phase margin, X1 follower loop | at least 45 | 61.4 | 70.8 | 78.5 | deg | extracted core | A |
+| phase margin, X2 follower loop | at least 45 | 66.1 | 72.9 | 79.0 | deg | extracted core | A |
+| phase margin, VCM follower | at least 45 | 76.4 | 79.7 | 83.4 | deg | extracted core | A |
+| phase margin, output mirror loop (own row) | at least 45 | 63.5 | 74.9 | 81.8 | deg | extracted core | A |
+| X1, X2 and S against VCM in DC (own rows) | within 20 | 0.05 | 0.29 to 0.36 | 0.54 | mV | extracted core | A |
+| node A resistance over R (own row) | at least 30 | 89.5 | 101.5 | 113.3 | | extracted core | A |
+| phase with the 27 C code held, -40 to 85 C (stretch) | within 6 | 0.86 | 1.04 | 1.73 | deg from -90 | extracted core | A |
+| output resistance at 1 MHz (stretch) | at least 100 | 465 | 478 | 515 | kOhm | extracted core | A |
+| model against transistors, phase at 5 MHz | at most 1.5 | 0.19 | 0.20 | 0.30 | deg | model and extracted core | A |
+| model against transistors, gain at 0.5, 5 and 20 MHz (own row) | at most 0.03 | 0.010 | 0.014 | 0.014 | | model and extracted core | A |
+| model's lowest gain at 0.5, 5 and 20 MHz (own row) | at least 0.89 | 0.965 | 0.966 | 0.966 | | model | A |
 | control bench failures | 0 | | 0 | | | RTL in Icarus around the model | A |
 | unknown outputs after reset | 0 | | 0 | | | RTL in Icarus | A |
 | route violations of quad_ctrl | 0 | | 0 | | | OpenROAD flow | A |
-| setup slack at slow, 5 % derate | at least 0 | 38.8 | | | ns | OpenROAD flow | A |
-| setup slack at fast, 5 % derate | at least 0 | 39.5 | | | ns | OpenROAD flow | A |
-| hold slack at slow, 5 % derate | at least 0 | 0.27 | | | ns | OpenROAD flow | A |
+| setup slack at slow, 5 % derate | at least 0 | 8.85 | | | ns | OpenROAD flow | A |
+| setup slack at fast, 5 % derate | at least 0 | 9.52 | | | ns | OpenROAD flow | A |
+| hold slack at slow, 5 % derate | at least 0 | 0.28 | | | ns | OpenROAD flow | A |
 | hold slack at fast, 5 % derate | at least 0 | 0.12 | | | ns | OpenROAD flow | A |
 
 Own rows are limits of ours, added where the design review or the crossing runs found a weak
 spot, and stretch rows gate nothing. The flow times quad_ctrl at its own slow and fast corners in
-one run, so its slacks have one figure each.
+one run, so its slacks have one figure each. The setup slacks are those of the bounds on burst and
+rst_n, which are timed as asynchronous inputs.
 
-One combination inside the specified ranges misses a row. With ss transistors, bcs passives,
-27 C and 1.08 V the highest gain from 0.5 to 20 MHz reads 1.1236 against 1.12. That combination
-is not a sign-off corner, and the runs that found it are described in the crossings record
-(Crossings, section Misses). It stays open until it is fixed or shown out of reach.
+The crossings of the specified ranges, each at 9 and 11 uA, are recorded in doc/crossings.rst.
 
 ## Wake-up and power-down
 
 While PD is high, every current source in the macro is off and a series switch opens IREF, which
-leaves only leakage (power-down current in the table).
+leaves only leakage (power-down current in the table). Every bias line sits at its clamp, and VCM's
+clamp holds the VCM line at VSS. IIN and node A are tied to that line through 8 um switches, so
+with the excitation still running IIN stays within 17 mV of VSS (own rows sleep_iin_low and
+sleep_iin_high). The excitation source must therefore sink and source its 20 uA peak at about 0 V
+while the macro sleeps. IOUT carries no current.
+
+When PD falls, the macro wakes in this order (times after PD falls, from `signoff sim
+crossings/morrow_quad.toml wake_sequence --corner tt,slow,fast --schematic`, every block as its
+schematic, since the deck probes quad_bias's nets):
+
+| step | tt | slow | fast |
+| --- | --- | --- | --- |
+| VBN is up and VBPC's clamp lets go, so no PMOS source conducts before its sink | 0.23 us | 0.33 us | 0.16 us |
+| the ties of IIN and node A open, with X1 and X2 within 1.3, 0.7 and 2.9 mV of VCM | 0.60 us | 0.79 us | 0.48 us |
+| EN releases IOUT's output stage, whose current ran into dump cascodes until then | 0.96 us | 1.24 us | 0.78 us |
+
+IIN and node A rise with VCM while they are tied, so C does not recharge through R and nothing
+reaches IOUT, and the loops settle before the output stage is switched in. From PD falling until
+READY the largest |Iout| is 19.4 uA at tt, 23.9 uA at slow and 19.5 uA at fast, against the 30 uA
+that the next stage accepts (own row wake_peak, run A). Two internal ramps of about 0.9 uA into
+0.7 pF time the ties and EN, so the schedule follows the reference and the corner. The latest
+release, 1.24 us at slow, leaves 0.76 us before READY, and the wake rows (amplitude and crossings
+2 us after PD falls) read below 0.001 % and 0.001 ns.
 
 quad_ctrl runs the burst from one request level:
 
@@ -166,80 +202,124 @@ full schedule again. Reset has the same effect as a low request and also clears 
 The trim register loads trim_code on every clock edge while PD is high and holds it while PD is
 low, so the code never changes inside a burst. A new code therefore takes effect at the next burst.
 
-In the function run at tt (the burst plot below) the request rose at 0.3625 us, PD fell at
-0.501 us and READY rose at 2.501 us, exactly 2 us later. The wake rows in the table compare the
-output at that moment with its settled amplitude and zero crossings. Note that IOUT is not quiet
-before READY. In the same run it swings from -61 to +82 uA about 0.3 us after PD falls, while the
-bias lines and VCM come up, and stays within the normal 20 uA swing from 1 us on. The next stage
-should ignore IOUT until READY is high.
+In the function run at tt (the burst plot below) quad_ctrl drives PD, and READY rises 2 us after
+PD falls, with IOUT already released and settled.
 
 ## Behavioural model
 
 model/morrow_quad.va is a continuous-time Verilog-A model of the macro with the same pins, for
 system simulation and for the logic's testbench. `make model` compiles it with OpenVAF into
-build/morrow_quad.osdi, which ngspice loads with `pre_osdi`. It follows the section's equation with
-one real pole set by the code,
+build/morrow_quad.osdi, which ngspice loads with `pre_osdi`. It follows the section with the lead
+capacitor, the R path's remaining lag and the copies' peaking:
 
-    Iout/Iin = -gain (s - p)/(s + p),    p = 1/((R(code) + rx)(c + cz)),
+    Iout/Iin = -gain P(s) (1 - 2 L(s) (1 + s R Cp) / (1 + g R + s R (C + Cz + Cp)))
+    R = R(code) + rx,   L(s) = (1 - s t_lag/2)/(1 + s t_lag/2),
+    P(s) = 1/(1 + s/(w q) + (s/w)^2),   w = 2 pi f_peak
 
-where R(code) is r_code0 plus the step r_bit0 to r_bit4 of each set bit. While PD is high the output
-and the input's hold on VCM are off and IREF is open. Once PD falls they come up with the time
-constant t_wake, and only if IREF carries current.
+where R(code) is r_code0 plus the step r_bit0 to r_bit4 of each set bit and g is node A's
+conductance. While PD is high the output is off, IIN is held near VSS and IREF is open. Once PD
+falls, the output stays off for t_release and then settles with the time constant t_wake, and only
+if IREF carries current.
 
-| parameter | meaning | typical | from |
+| parameter | meaning | default | from |
 | --- | --- | --- | --- |
-| gain | copy gain of the conveyors and the output mirror | 1.009 | ccii_do and out_mirror at 5 MHz |
-| r_code0, r_bit0..r_bit4 | R at code 0 and each bit's step | 4444 Ohm; 142, 270, 525, 1031, 2034 Ohm | trim_bank at all 32 codes |
-| rx | X resistance of the second conveyor | 96.9 Ohm | ccii_do |
-| c, cz | C and the Z12 output capacitance | 5.088 pF, 43.6 fF | quad_cap and ccii_do |
-| t_wake | wake-up time constant | 261 ns | quad_bias waking from PD, loaded as in the macro |
+| gain | copy gain of the section at 5 MHz | 1.0009 | the block section at 5 MHz, median over codes |
+| f_peak, q_peak | the copies' peaking, a second-order term | 95.8 MHz, 2 | ccii_do and out_mirror at 5 and 20 MHz |
+| t_lag | the R path's lag left after the lead capacitor | 0.70 ns | the block section's rise from 5 to 20 MHz |
+| r_code0, r_bit0..r_bit4 | R at code 0 and each bit's step | 3966 Ohm; 139, 264, 514, 1008, 1984 Ohm | trim_bank at all 32 codes |
+| rx | X resistance of the second conveyor | 93.6 Ohm | ccii_do |
+| c, cz, c_lead | C, the Z12 output capacitance and Cp | 5.101 pF, 43.3 fF, 0.265 pF | quad_cap and ccii_do |
+| g_node | node A's conductance | 1.55 uS | quad_cap and ccii_do at 0.5 MHz |
+| t_release, t_wake | output held off after PD falls, then its settling | 940 ns, 27 ns | the macro's output envelope after PD falls |
 
-The defaults are the tt figures. The model bench derives its own set at every corner from block
-runs on the extracted core and compares the model with the transistors at the code that the trim
-search chose. R(code) is not the bank's DC resistance: it is the value that puts the model's phase
-at 5 MHz where the complex block figures put the section's, because X2's rising impedance and the
-bank's own capacitance lengthen the pole by about 2 %. The agreement (run A, row model_phase) is
-0.23 degrees at tt, 0.27 at slow and 0.23 at fast, and the five bit steps give every one of the 32
-codes within 0.12 %.
+The defaults are the tt set of the model bench in run A (`signoff sim signoff/morrow_quad.toml
+model --corner tt`, core extracted). The bench derives its own set at every corner from block runs
+and one wake-up transient of the macro, and compares the model with the transistors at the code
+that the trim search chose there. The agreement in run A is 0.20, 0.30 and 0.19 degrees at 5 MHz
+(tt, slow, fast; row model_phase) and 0.014, 0.012 and 0.010 in gain at 0.5, 5 and 20 MHz (own row
+model_gain). At slow and fast t_release reads 1240 and 750 ns. t_release and t_wake are fitted to
+the transistors' own envelope, so the bench's figures for the wake-up at 0.5 and 1 us test the
+shape of the model's wake-up rather than predict it.
 
-The model has no distortion, no noise and no output resistance beyond a fixed 340 kOhm, and its gain
-is flat with frequency, so the transistor figures above stand for gain, THD and the wake-up
-transient. The model records of run C (doc/records/) give its phase and gain against code,
-frequency and temperature at each corner.
+The model has no distortion, no noise and a fixed output resistance of 478 kOhm, so the transistor
+figures above stand for THD and the wake-up transient. The model records of run C (doc/records/)
+give its phase and gain against code, frequency and temperature at each corner.
 
 ## Trim procedure
 
-The code is chosen once per part at test, near 27 C, and kept.
+The code is chosen once per part at test, near 27 C, and kept in fuses or a register that feeds
+quad_ctrl's trim_code. The phase falls monotonically as the code rises, so a binary search finds the
+crossing of -90 degrees in five bursts, and two more pick the nearer of its two codes.
 
-1. Connect the excitation, a 20 uA peak sine at 5 MHz, into IIN and load IOUT with 1 kOhm to
-   VDD/2. The tester must read both pin currents with the same sense path delay, because a skew of
-   56 ps between them reads as 0.1 degree.
-2. For each code from 0 to 31, hold burst low (PD high) and present the code at trim_code for at
-   least one clock edge, so that the trim register takes it. Without quad_ctrl, set TRIM4..TRIM0
-   directly while PD is high.
-3. Raise burst and wait for READY, about 2.15 us.
-4. Sample Iin and Iout together over a whole number of 5 MHz periods after READY (10 periods take
-   2 us), and take the phase of Iout against Iin from their 5 MHz components. A single-bin DFT of
-   both records or a lock-in referenced to the excitation does this. Drop burst before the next
-   code.
-5. Choose the code whose phase is nearest -90 degrees. The phase falls monotonically as the code
-   rises, by about 1.2 to 1.7 degrees per code, so the readings give a clean crossing of -90
-   degrees between two neighbouring codes.
-6. Store the code in fuses or a register that feeds quad_ctrl's trim_code. It is loaded while PD
-   is high, so it is in place before the first burst.
+### Access
 
-A typical part chooses code 13. The slow corner chooses 4 and the fast corner 23, so every corner
-keeps at least 4 codes of range beyond its pick. Mismatch moved the pick within 3 to 24 over 10
-samples at each of slow and fast (schematic, see the design review, second round, D3). The largest
-step is 1.7 degrees, so the trimmed phase lies within about 0.9 degrees of -90 before measurement
-error, against the specification's 3 degrees.
+The macro has no test pins of its own. The chip reaches it in one of two ways.
 
-With the 27 C code kept, the phase stays within 1.23 degrees of -90 from -40 to 85 C at tt (0.99
-at slow, 0.83 at fast), from AC runs at -40, 27 and 85 C on the extracted core (run A, row
-phase_temperature). The phase over temperature with the code held, in finer steps at tt, slow and
-fast, is recorded in doc/records/temperature.txt and doc/records/summary.txt. Those are model
-figures, from the Verilog-A model with its parameters taken from block runs at each corner and
-temperature.
+- Through its own signal path. The excitation DAC drives IIN as in use, and the chip's I/Q
+  demodulator takes IOUT with the excitation as its reference. Its in-phase output is zero when the
+  phase is exactly -90 degrees and changes sign across it, which is all the binary search needs, and
+  the two outputs together give the phase for the reject limits. The tester reads them through the
+  chip's digital interface.
+- Through an analog test bus. Test switches connect IIN and IOUT to two pads, the tester forces the
+  20 uA peak sine at 5 MHz into IIN and loads IOUT with 1 kOhm to VDD/2, and it reads both pin
+  currents. The two paths must be matched or calibrated, because a skew of 56 ps between them
+  reads as 0.1 degree.
+
+### Steps
+
+1. Hold burst low (PD high) and present a code at trim_code for at least one clock edge, so that
+   the trim register takes it.
+2. Raise burst and wait for READY (about 2.15 us after burst rises).
+3. Take the phase of Iout against Iin over a whole number of 5 MHz periods after READY (10 periods
+   take 2 us), from their 5 MHz components, or the sign of the demodulator's in-phase output. Drop
+   burst.
+4. Binary search from the MSB: set TRIM4 with the lower bits clear and measure. If the phase is above
+   -90 degrees (too little lag), keep the bit, else clear it. Repeat for TRIM3 down to TRIM0 with
+   the kept bits in place. This ends at the code c whose phase is the last one above -90 degrees.
+5. Measure c and c + 1 and keep the one nearer -90 degrees.
+6. Apply the reject limits below, then store the code.
+
+### Reject limits
+
+| check | reject when |
+| --- | --- |
+| phase at the chosen code | more than 2.5 degrees from -90 (the specification's 3 degrees less the 0.5 degree measurement budget) |
+| chosen code | below 2 or above 29 (the specification's margin of two codes from either end) |
+| monotonic phase | any step between the measured codes that does not fall, which would make the binary search unsound |
+
+### Steps between codes
+
+A code moves the phase by the step of its lowest set bit and the carries above it, so the steps are
+not all equal. The segments are binary, but the on gates add a share of their own at each code, and
+the carry from 15 to 16 turns on the four lower bits' gates in place of the MSB's. From the trim bench in run A
+(core extracted; the own row trim_monotonic holds every step falling):
+
+| corner | chosen code | smallest step | largest step |
+| --- | --- | --- | --- |
+| tt | 14 | 0.64 deg | 1.73 deg |
+| slow | 5 | 0.59 deg | 1.63 deg |
+| fast | 25 | 0.61 deg | 1.65 deg |
+
+The phase after trim therefore lies within half the largest step, 0.87 degrees, of -90 before
+measurement error.
+
+### Measurement error budget
+
+| source | budget |
+| --- | --- |
+| skew between the two sense paths, after calibration | 0.10 deg |
+| the 5 MHz components over 10 periods, including the tester's noise | 0.10 deg |
+| the chip's test path, switches and pads | 0.20 deg |
+| test temperature within 5 C of 27 C (about 0.01 deg/C at tt with the code held) | 0.05 deg |
+| total, rounded up | 0.5 deg |
+
+With the half step, a good part reads within 1.4 degrees of -90 at its chosen code, well inside the
+2.5 degree reject limit. With the 27 C code kept, the phase stays within 1.04 degrees of -90 from
+-40 to 85 C at tt (1.73 at slow, 0.86 at fast), from AC runs at -40, 27 and 85 C on the extracted
+core (run A, stretch row phase_temperature).
+
+The chosen code over 100 mismatch samples at slow and at fast is recorded in doc/crossings.rst
+(`make mismatch`).
 
 ## Area and layout
 
