@@ -110,7 +110,7 @@ CROSSING_BLOCKS := ccii_do_iz trim_bank_ratio quad_cap_c
 
 # Headroom record on the schematic: Vds above Vdsat of every cascode, every device under one, the
 # tails and the VCM follower, in DC and at the signal's peaks. Each corner runs at the code that the
-# trim search chose there. Every figure goes to build/cascode/CORNER.txt, the worst of each group is
+# trim search chose there on the extracted core (make crossings). Every figure goes to build/cascode/CORNER.txt, the worst of each group is
 # printed.
 CASCODE_CODES := tt:13 fast:23 slow:3 fast_hot_low:22 ss_bcs:23 ff_wcs:5 fs:13 sf:13
 
@@ -119,7 +119,7 @@ cascode: netlist
 	@for entry in $(CASCODE_CODES); do \
 	  corner=$${entry%%:*}; code=$${entry##*:}; \
 	  signoff sim crossings/morrow_quad.toml cascode --schematic --corner $$corner --samples 0 -j 1 \
-	    --at code=$$code --out $(BUILD)/cascode/$$corner >$(BUILD)/cascode/$$corner.log 2>&1 \
+	    --at trim_code=$$code --out $(BUILD)/cascode/$$corner >$(BUILD)/cascode/$$corner.log 2>&1 \
 	    || { cat $(BUILD)/cascode/$$corner.log; exit 1; }; \
 	  grep -h '^[a-z0-9_]* = ' $(BUILD)/cascode/$$corner/spec/cascode/*/run.log >$(BUILD)/cascode/$$corner.txt; \
 	  grep -q '^vcm_supply_slope = ' $(BUILD)/cascode/$$corner.txt \

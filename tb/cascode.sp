@@ -4,6 +4,9 @@
 .include tb/surroundings.spice
 VPD pd_drive 0 0
 
+* The trim code comes from --at trim_code=N and is set after the surroundings' own default.
+.param code={trim_code}
+
 .control
 * devices by group, as schematic paths and as printed names
 set pmos_paths = ( xccii1.xmt xccii2.xmt xout.xmt xccii1.xm1 xccii1.xm2 xccii2.xm1 xccii2.xm2 xout.xm1 xout.xm2 xccii1.xmpc1 xccii1.xmpc2 xccii2.xmpc1 xccii2.xmpc2 xout.xmpc1 xout.xmpc2 xccii1.xmxp xccii1.xmz1p xccii1.xmz2p xccii2.xmxp xccii2.xmz1p xccii2.xmz2p xout.xmsp xout.xmop xccii1.xmxpc xccii1.xmz1pc xccii1.xmz2pc xccii2.xmxpc xccii2.xmz1pc xccii2.xmz2pc xout.xmspc xout.xmopc xbias.xmp5 xbias.xmp5c )

@@ -12,10 +12,15 @@ second-generation current conveyors, a resistor and a grounded capacitor):
     Iout/Iin = -(s - 1/RC)/(s + 1/RC)
 
 At 5 MHz the section sits at its pole, where the phase is exactly -90 degrees, so the whole job is
-to hold RC at 31.8 ns. A 5-bit trim of R (0.7 R at code 0 to 1.4 R at code 31) does that, and the
-code is chosen for each part. The resistor units give exactly 0.7 R at code 0 and 1.4 R at code 31.
-The on gates add about 6 % of each shorted segment at tt and 16 % at the slow corner, so the real
-span is a little narrower. The typical part picks code 13, the slow corner 4 and the fast corner 23.
+to hold RC at 31.8 ns. A 5-bit trim of R (about 0.7 R at code 0 to 1.4 R at code 31) does that, and
+the code is chosen for each part. The fixed part is a little under the switched units' sum, so that
+the span with the on gates counted stays near 2:1 and the crossing sits in the middle of the range.
+The typical part picks code 16, the slow corner 7 and the fast corner 26.
+
+The R path lags the direct path, mostly through the trim bank's own capacitance and the second
+conveyor's inductive input, which would raise the gain towards 20 MHz. A 0.26 pF lead capacitor
+from node A to X2 cancels it. Its time constant R Cp is RC times Cp/C, and the trim holds RC, so it
+is the same at every corner and code.
 
 ```
                  ccii_do 1                                    ccii_do 2
@@ -26,10 +31,12 @@ span is a little narrower. The typical part picks code 13, the slow corner 4 and
                                  | node A          |  |   +-----------+---+
                                  +---[ trim_bank R ]--|---------------+
                                  |                 |  |
+                                 +---[ quad_cap Cp ]--|---------------+
                          quad_cap [ C ]            +--+-- S ---> out_mirror ---> IOUT
-                                 |
+                                 |                                   (EN)
                                 VSS
-  quad_bias: IREF and PD in; VBN, VBP, VBPC, VBPL and VCM out (VCM from a flipped-voltage follower)
+  quad_bias: IREF and PD in; VBN, VBP, VBPC, VBPL and VCM out (VCM from a flipped-voltage follower);
+             the power-down ties on IIN and node A, and EN, which releases IOUT last
 ```
 
 ## Blocks
@@ -38,9 +45,9 @@ span is a little narrower. The typical part picks code 13, the slow corner 4 and
 | --- | --- | --- | --- |
 | ccii_do | two-stage follower from Y to X: PMOS pair with PMOS cascodes in its own well, plain NMOS mirror load, cascode compensation into the pair cascode's source, cascoded X and Z branches at 40 uA | xschem/ccii_do.sch | layout/ccii_do.tcl |
 | trim_bank | fixed 0.7 R at node A, five binary segments at the X2 end, each shorted by a gate scaled with its weight | xschem/trim_bank.sch, typed out by xschem/trim_bank.py | layout/trim_bank.tcl |
-| quad_cap | C, four 1.27 pF MIM units | xschem/quad_cap.sch | layout/quad_cap.tcl |
-| quad_bias | reference mirror, cascode lines from replicas of the stacks they bias, VCM near 0.40 V with VBPL a quarter of it, power-down clamps and the switch that opens IREF | xschem/quad_bias.sch | none |
-| out_mirror | holds S at VCM with the conveyor's loop and copies the net current at S to IOUT through 60 uA branches | xschem/out_mirror.sch | none |
+| quad_cap | C, four 1.27 pF MIM units, and the 0.26 pF lead capacitor Cp from node A to X2 | xschem/quad_cap.sch | layout/quad_cap.tcl |
+| quad_bias | reference mirror, VBN and VBPC from replicas with wide-swing diodes, VCM from a flipped-voltage follower with VBPL a quarter of it, power-down clamps and the switch that opens IREF, the ties that hold IIN and node A on the VCM line asleep, and the wake-up sequence: VBPC released once VBN is up, the ties opened, then EN | xschem/quad_bias.sch | none |
+| out_mirror | holds S at VCM with the conveyor's loop and copies the net current at S to IOUT through 60 uA branches; until EN the output branch's current runs into dump cascodes, so IOUT carries nothing | xschem/out_mirror.sch | none |
 | morrow_quad | the macro, hand-written SPICE | spice/morrow_quad.spice | none |
 | quad_ctrl | burst logic beside the macro: trim register loaded only while PD is high, PD from a synchronised request level, READY 2 us (40 cycles of 20 MHz) after PD falls, PD up and READY down at once when the request falls | rtl/quad_ctrl.sv | flow/quad_ctrl (stock OpenROAD flow) |
 | model | continuous-time Verilog-A model of the macro, same pins, parameters from block runs | model/morrow_quad.va | |
@@ -57,8 +64,8 @@ their estimated wire loads, while the drawn blocks are simulated from their extr
 | IREF | input | 10 uA reference current sunk by the macro, opened while PD is high |
 | PD | input | power-down, high is off |
 | TRIM0..TRIM4 | input | trim code, TRIM4 is the MSB |
-| IIN | input | excitation current, low impedance at VCM |
-| IOUT | output | quadrature current, high impedance |
+| IIN | input | excitation current, low impedance at VCM while awake, held near VSS in power-down |
+| IOUT | output | quadrature current, high impedance, no current from PD rising until EN, 0.8 to 1.2 us after PD falls |
 
 ## Results
 
@@ -144,18 +151,25 @@ code, and the sign-off of every configuration in signoff/:
 
     make check
 
-Both need ngspice (with its Icarus co-simulation library ivlng), xschem, Magic, netgen, OpenVAF,
-Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, the IHP SG13G2 kit
-under PDK_ROOT, Python 3 with numpy, pytest and klayout, and `signoff`, the project's sign-off
-tool. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. While
-rows stand in signoff/pending the verdict is SIGNOFF OPEN, which `make check` accepts and CI
-prints, and SIGNOFF FAIL stops it.
+Both install the Python packages listed in requirements.txt first (numpy, pytest, klayout and
+matplotlib). They also need ngspice (with its Icarus co-simulation library ivlng beside it),
+xschem, Magic, netgen, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under
+FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off tool. `signoff
+run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. While rows stand in
+signoff/pending the verdict is SIGNOFF OPEN, which `make check` accepts and CI prints, and SIGNOFF
+FAIL stops it.
 
 Other targets: `make model` compiles the Verilog-A model, `make control_flow` takes quad_ctrl
-through the flow into build/flow, `make layout` draws the three blocks, `make records` and `make
-thd_sweep` write the records in doc/records/ (outside CI, about 1 and 9 minutes), `make crossings`
-runs the benches at the crossings of the ranges (outside CI, about 6 minutes on 8 cores), `make
-cascode` prints the headroom of every cascode on the schematic, and `make devices` prints the kit's
-thresholds at tt and at ss, -40 C and 1.08 V.
+through the flow into build/flow, and `make layout` draws the three blocks. These write records
+outside CI:
+
+| target | what it records | time on 8 cores |
+| --- | --- | --- |
+| `make records`, `make thd_sweep` | the model against code, frequency and temperature; THD against amplitude (doc/records/) | about 1 and 9 minutes |
+| `make crossings` | every macro bench at the crossings of the ranges with the reference at 9 and 11 uA, and the blocks' own decks | about 30 minutes |
+| `make cascode` | Vds above Vdsat of every cascode, every device under one, the tails and the VCM follower, in DC and at the signal's peaks | about 5 minutes |
+| `make mismatch` | the trim search on 100 mismatch samples at slow and at fast | about 30 minutes |
+| `make load_range` | gain and THD with the next stage's input level moved | about 15 minutes |
+| `make devices` | the kit's thresholds at tt and at ss, -40 C and 1.08 V | seconds |
 
 morrow-quad is released under the Apache License, Version 2.0 (LICENSE).
