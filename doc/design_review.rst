@@ -190,8 +190,8 @@ fast from ``signoff run signoff/morrow_quad.toml`` with ccii_do, trim_bank and q
        is RC times Cp/C at every corner and code. Bias lines from wide-swing replicas (E2, E3)
        give node A more room. No current added for the gain (doc/failures.rst, "Gain at 20 MHz
        with a low reference and supply").
-     - Own rows gain_high_low_reference 1.026 and thd_low_reference -42.4 dBc (fast, 1.08 V,
-       9 uA); gain_high 1.000, gain_low 0.967, thd -47.1 dBc. The crossings at 9 and 11 uA are in
+     - Own rows gain_high_low_reference 1.028 and thd_low_reference -42.4 dBc (fast, 1.08 V,
+       9 uA); gain_high 1.001, gain_low 0.964, thd -45.0 dBc. The crossings at 9 and 11 uA are in
        doc/crossings.rst. The THD target of -46 dBc at 9 uA and 1.08 V is not met.
    * - E2
      - The PMOS current sources of both conveyors and of out_mirror sit 5 to 50 mV below Vdsat,
@@ -237,15 +237,16 @@ fast from ``signoff run signoff/morrow_quad.toml`` with ccii_do, trim_bank and q
      - At slow the chosen code ran from 2 to 6 over 100 mismatch samples, with a margin of exactly
        2 in 8.
      - about 0.4 % of parts below the specification's margin
-     - trim_bank's fixed part shortened from 2 x 31.8 um to 2 x 30.0 um after the gain fix,
-       which centres the crossing with the lag included.
-     - trim_margin 5 (slow); codes 5 at slow, 14 at tt and 25 at fast. The 100-sample record is
+     - trim_bank's fixed part shortened from 2 x 31.8 um to 2 x 28.2 um after the gain fix,
+       which centres the crossing with the lag included and keeps the slow corner's margin with
+       the reference at 11 uA.
+     - trim_margin 5 (fast); codes 7 at slow, 16 at tt and 26 at fast. The 100-sample record is
        in doc/crossings.rst (``make mismatch``).
    * - E8
      - Single vias in trim_bank's switch paths add about 246 Ohm to code 0.
      - R31/R0 1.664 at slow with resistance extracted, against 1.70
      - trim_bank's layout is redrawn with via arrays in the next stage of the work.
-     - Open, with the drawing of the whole macro. trim_bank's row with capacitance only: 1.741
+     - Open, with the drawing of the whole macro. trim_bank's row with capacitance only: 1.780
        (slow).
    * - E9
      - ccii_do's layout: one pair drain carries the MIM's wire, and the TAIL well reaches the cell
@@ -258,7 +259,7 @@ fast from ``signoff run signoff/morrow_quad.toml`` with ccii_do, trim_bank and q
      - model gain 9 % off at 20 MHz
      - The model carries the lead capacitor, the R path's lag and the copies' peaking, all from
        block runs at its corner, and a release delay before its wake-up.
-     - Own row model_gain 0.0142 against 0.03; model_phase 0.299 deg. The short output copy is
+     - Own row model_gain 0.013 against 0.03; model_phase 0.29 deg. The short output copy is
        caught by model_gain_low (the agreement row can't see it, doc/failures.rst).
    * - E11
      - The control bench accepts READY within one clock period, so an off-by-one counter passes

@@ -332,10 +332,14 @@ The first attempt at moving the crossing up by two codes shortened every rppd un
 1.72 um, fixed part 31.8 to 30.56 um), so that R spans exactly 0.7 to 1.4 of a lower nominal R.
 trim_bank's block row then failed at slow, with R31/R0 at 1.697 against at least 1.70
 (``signoff run signoff/trim_bank.toml``), because the on gates' resistance did not scale with the
-units. The fix shortens the fixed part alone, to two halves of 30.0 um (3.93 kOhm against the
-switched units' 4.16 kOhm), which moves the crossing up by about 1.8 codes and widens the span with
-the gates counted: R31/R0 now reads 1.741 at slow and 1.970 at fast. The chosen code is 5 at slow,
-14 at tt and 25 at fast.
+units. The fix shortens the fixed part alone, which widens the span with the gates counted
+instead. At 2 x 30.0 um the codes were 5 at slow, 14 at tt and 25 at fast, but the crossings with
+the reference at 11 uA put the slow corner at code 1 (``signoff sim signoff/morrow_quad.toml trim
+--corner slow --at iref=11e-6``): VCM follows the reference, and at 1.08 V and -40 C a higher VCM
+leaves the switches' NMOS side less overdrive, so the on gates take more of R. At 2 x 28.2 um
+(3.70 kOhm against the switched units' 4.16 kOhm) the slow corner reads code 3 with 11 uA and 7 with
+9 uA, and the highest code over the corners and crossings is 27 (ss with bcs passives at 9 uA).
+R31/R0 reads 1.780 at slow and 2.029 at fast, against 1.70 to 2.05.
 
 THD with a low reference
 ------------------------

@@ -14,22 +14,22 @@ module morrow_quad(VDD, VSS, IREF, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IIN, I
     // model --corner tt, core extracted); the bench derives its own at every corner.
 
     // gain of the section at 5 MHz, set apart from the shape terms below
-    parameter real gain = 1.00093 from (0:inf);
+    parameter real gain = 1.00076 from (0:inf);
 
     // peaking of the conveyors' and the output mirror's copies, a second-order section
     parameter real f_peak = 95.76e6 from (0:inf);
     parameter real q_peak = 2 from (0.5:inf);
 
     // lag of the R path against the direct path, a first-order all-pass
-    parameter real t_lag = 0.6955e-9 from [0:inf);
+    parameter real t_lag = 0.7059e-9 from [0:inf);
 
     // pole 1/((R(code) + Rx2)(C + Cz12)), R at code 0 plus each bit's step, and node A's conductance
-    parameter real r_code0 = 3965.58 from (0:inf);
-    parameter real r_bit0 = 139.395 from [0:inf);
-    parameter real r_bit1 = 264.378 from [0:inf);
-    parameter real r_bit2 = 513.517 from [0:inf);
-    parameter real r_bit3 = 1008.11 from [0:inf);
-    parameter real r_bit4 = 1983.57 from [0:inf);
+    parameter real r_code0 = 3733.38 from (0:inf);
+    parameter real r_bit0 = 139.451 from [0:inf);
+    parameter real r_bit1 = 264.502 from [0:inf);
+    parameter real r_bit2 = 513.776 from [0:inf);
+    parameter real r_bit3 = 1008.63 from [0:inf);
+    parameter real r_bit4 = 1984.63 from [0:inf);
     parameter real rx = 93.6074 from [0:inf);
     parameter real c = 5.1011e-12 from (0:inf);
     parameter real cz = 0.04331e-12 from [0:inf);

@@ -78,41 +78,49 @@ trim search chose at that corner or sample.
 
 | row | limit | tt | slow | fast | status |
 | --- | --- | --- | --- | --- | --- |
-| function, phase of Iout against Iin after wake-up | -93 to -87 deg | -90.57 | -90.34 | -90.22 | met |
-| phase at the chosen code | -93 to -87 deg | -90.57 | -90.34 | -90.22 | met |
-| phase, 10 mismatch samples at tt | -93 to -87 deg | -90.57 to -89.40 | | | met |
-| gain, lowest from 0.5 to 20 MHz | at least 0.89 | 0.982 | 0.986 | 0.979 | met |
-| gain, highest from 0.5 to 20 MHz | at most 1.12 | 1.100 | 1.093 | 1.109 | met |
-| gain, highest, fast corner at 1.08 V (own row from the crossings) | at most 1.12 | | | 1.119 | met |
-| THD at 5 MHz, 20 uA peak | below -40 dBc | -57.9 | -50.9 | -49.0 | met |
-| active supply current | at most 800 uA | 712 | | | met |
-| power-down current at 85 C | at most 2 uA | 0.078 | 0.024 | 0.271 | met |
+| function, phase of Iout against Iin after wake-up | -93 to -87 deg | -89.44 | -90.04 | -89.52 | met |
+| phase at the chosen code | -93 to -87 deg | -89.44 | -90.04 | -89.52 | met |
+| phase, 10 mismatch samples at tt | -93 to -87 deg | -90.60 to -89.40 | | | met |
+| gain, lowest from 0.5 to 20 MHz | at least 0.89 | 0.964 | 0.970 | 0.968 | met |
+| gain, highest from 0.5 to 20 MHz | at most 1.12 | 0.992 | 0.999 | 1.001 | met |
+| gain, highest, fast corner at 1.08 V (own row) | at most 1.12 | | | 1.007 | met |
+| gain, highest, fast corner at 1.08 V and 9 uA (own row) | at most 1.12 | | | 1.028 | met |
+| THD at 5 MHz, 20 uA peak | below -40 dBc | -55.7 | -45.0 | -52.4 | met |
+| THD, fast corner at 1.08 V and 9 uA (own row) | below -40 dBc | | | -42.4 | met |
+| active supply current | at most 800 uA | 741 | | | met |
+| power-down current at 85 C | at most 2 uA | 0.152 | 0.053 | 0.539 | met |
 | wake-up amplitude error 2 us after PD falls | at most 5 % | below 0.001 | below 0.001 | below 0.001 | met |
 | wake-up crossing error 2 us after PD falls | at most 3 ns | below 0.001 | below 0.001 | below 0.001 | met |
-| largest step between adjacent codes | at most 2.5 deg | 1.67 | 1.59 | 1.60 | met |
-| largest step, 10 mismatch samples at tt | at most 2.5 deg | 1.64 to 1.70 | | | met |
-| chosen code from the nearer end | at least 2 | 13 | 4 | 8 | met |
-| phase margin, X1 loop | at least 45 deg | 70.2 | 77.7 | 60.2 | met |
-| phase margin, X2 loop | at least 45 deg | 74.5 | 80.1 | 67.6 | met |
-| phase margin, VCM follower | at least 45 deg | 80.8 | 84.6 | 78.7 | met |
-| phase with the 27 C code held, -40 to 85 C (stretch) | within 6 deg | 1.23 | 0.99 | 0.83 | met |
-| output resistance at 1 MHz (stretch) | at least 100 kOhm | 376 | 434 | 340 | met |
-| phase margin, output mirror loop (own row) | at least 45 deg | 74.0 | 81.0 | 62.0 | met |
-| node A resistance over R (own row) | at least 30 | 87 | 102 | 75 | met |
-| X1, X2 and S against VCM in DC (own rows) | within 20 mV | 0.20 | 0.43 | 0.18 | met |
-| Verilog-A model against transistors, phase at 5 MHz | at most 1.5 deg | 0.23 | 0.27 | 0.23 | met |
+| largest \|Iout\| from PD falling to READY (own row) | at most 30 uA | 19.4 | 23.9 | 19.6 | met |
+| IIN with PD high and the excitation running (own rows) | -0.1 to 0.6 V | -0.014 to 0.015 | -0.017 to 0.017 | -0.014 to 0.015 | met |
+| largest step between adjacent codes | at most 2.5 deg | 1.79 | 1.70 | 1.69 | met |
+| largest step, 10 mismatch samples at tt | at most 2.5 deg | 1.77 to 1.83 | | | met |
+| steps whose phase does not fall (own row) | none | 0 | 0 | 0 | met |
+| chosen code from the nearer end | at least 2 | 15 (code 16) | 7 (code 7) | 5 (code 26) | met |
+| phase margin, X1 loop | at least 45 deg | 70.8 | 78.5 | 61.4 | met |
+| phase margin, X2 loop | at least 45 deg | 72.9 | 79.0 | 66.2 | met |
+| phase margin, VCM follower | at least 45 deg | 79.7 | 83.4 | 76.4 | met |
+| phase with the 27 C code held, -40 to 85 C (stretch) | within 6 deg | 1.26 | 1.54 | 0.51 | met |
+| output resistance at 1 MHz (stretch) | at least 100 kOhm | 478 | 515 | 465 | met |
+| phase margin, output mirror loop (own row) | at least 45 deg | 74.9 | 81.8 | 63.6 | met |
+| node A resistance over R (own row) | at least 30 | 101.5 | 113.3 | 89.5 | met |
+| X1, X2 and S against VCM in DC (own rows) | within 20 mV | 0.36 | 0.54 | 0.14 | met |
+| Verilog-A model against transistors, phase at 5 MHz | at most 1.5 deg | 0.25 | 0.29 | 0.18 | met |
+| Verilog-A model against transistors, gain at 0.5, 5 and 20 MHz (own row) | at most 0.03 | 0.004 | 0.013 | 0.009 | met |
+| Verilog-A model's lowest gain at 0.5, 5 and 20 MHz (own row) | at least 0.89 | 0.967 | 0.967 | 0.967 | met |
 | quad_ctrl bench around the model, failures | 0 | 0 | | | met |
 | quad_ctrl outputs unknown after reset (Icarus) | 0 | 0 | | | met |
 | quad_ctrl route violations | 0 | 0 | | | met |
-| quad_ctrl setup slack, 5 % derate | at least 0 ns | | 38.8 | 39.5 | met |
-| quad_ctrl hold slack, 5 % derate | at least 0 ns | | 0.27 | 0.12 | met |
+| quad_ctrl setup slack, 5 % derate | at least 0 ns | | 8.85 | 9.52 | met |
+| quad_ctrl hold slack, 5 % derate | at least 0 ns | | 0.28 | 0.12 | met |
 
 The logic rows run once: the flow times quad_ctrl at its own slow and fast corners in one run.
 quad_ctrl's self-checking bench runs two bursts, an aborted wake-up and code changes while asleep
-and awake around the model. All four planted faults are caught: the missing VCM shunt clamp in quad_bias
-(powerdown_current), an output copy in out_mirror drawn with five fingers where its sink has six
-(gain_low; the model's gain falls from 1.009 to 0.848), READY left to reset alone in quad_ctrl
-(control_bench, 8 failures) and trim_bank without its tie row (LU.b in its own sign-off).
+and awake around the model. Every planted fault is caught: the missing VCM shunt clamp in
+quad_bias (powerdown_current), an output copy in out_mirror drawn with five fingers where its sink
+has six (gain_low, and the model's own lowest gain, model_gain_low, since the model follows the
+faulty mirror), READY left to reset alone in quad_ctrl (control_bench), the IIN tie's gate taken
+from the VBN detect (sleep_iin_high) and trim_bank without its tie row (LU.b in its own sign-off).
 
 The drawn blocks are signed off alone by signoff/ccii_do.toml, signoff/trim_bank.toml and
 signoff/quad_cap.toml: DRC and LVS clean, and one electrical row each on the extracted netlist.
@@ -120,20 +128,19 @@ signoff/quad_cap.toml: DRC and LVS clean, and one electrical row each on the ext
 | block | area | row | tt | slow | fast | own rule checks (LU.b, wide metal) |
 | --- | --- | --- | --- | --- | --- | --- |
 | ccii_do | 6589 um2 | Iz1/Ix at 5 MHz, 0.98 to 1.02 | 1.0019 | 1.0028 | 1.0014 | 0, 0 |
-| trim_bank | 5873 um2 | R at code 31 over R at code 0, 1.70 to 2.05 | 1.881 | 1.706 | 1.918 | 0, 0 |
-| quad_cap | 4965 um2 | C at 5 MHz, 4.5 to 5.8 pF | 5.09 | 5.59 | 4.58 | 0, 0 |
+| trim_bank | 5233 um2 | R at code 31 over R at code 0, 1.70 to 2.05 | 1.985 | 1.780 | 2.029 | 0, 0 |
+| quad_cap | 6120 um2 | C at 5 MHz, 4.5 to 5.8 pF (Cp 0.263 pF at tt) | 5.09 | 5.59 | 4.59 | 0, 0 |
 
 ![ccii_do](doc/ccii_do_layout.png)
 ![trim_bank](doc/trim_bank_layout.png)
 ![quad_cap](doc/quad_cap_layout.png)
 
-The own row for the fast corner at 1.08 V keeps the worst case that the crossing runs found.
-The same figure at ss transistors with bcs passives and 1.08 V, a combination outside the
-sign-off corners and the listed crossings, reads 1.124 and stands in signoff/pending with its
-attempts (doc/crossings.rst, doc/failures.rst). doc/datasheet.md is the datasheet, with the trim
+The own rows at the fast corner with 1.08 V, and with 1.08 V and 9 uA, keep the worst cases that
+the crossing runs found. The design review's third round (doc/design_review.rst) lists what is
+still open, and signoff/pending holds each open item with its reason. doc/datasheet.md is the datasheet, with the trim
 procedure, the wake-up schedule and the model. doc/crossings.rst records the runs at the crossings
 of the specification's ranges, doc/failures.rst keeps each design failure met so far with its cause
-and fix, and doc/design_review.rst the review of the plan. The plots in doc/ (phase against code,
+and fix, and doc/design_review.rst the review of the plan and of the design. The plots in doc/ (phase against code,
 gain, a burst at tt driven by quad_ctrl, THD against amplitude) are written by `python3
 doc/plot_curves.py`, and doc/records/ holds the records that are too long for CI, each with the
 command that made it: the model's phase and gain against code, frequency and temperature (`make

@@ -116,35 +116,35 @@ The runs are:
 
 | parameter | limit | min | typ | max | unit | view | run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| phase at 5 MHz, whole macro after wake-up | -93 to -87 | -90.32 | -89.70 | -89.70 | deg | extracted core | A |
-| phase at 5 MHz at the chosen code | -93 to -87 | -90.32 | -89.70 | -89.70 | deg | extracted core | A |
-| phase, 10 mismatch samples at tt | -93 to -87 | -90.20 | | -89.50 | deg | extracted core | A |
-| current gain, 0.5 to 20 MHz | 0.89 to 1.12 | 0.967 | 0.970 to 1.000 | 1.000 | | extracted core | A |
-| highest gain, fast corner at 1.08 V (own row) | at most 1.12 | | | 1.004 | | extracted core | A |
-| highest gain, fast corner at 1.08 V and 9 uA (own row) | at most 1.12 | | | 1.026 | | extracted core | A |
-| THD at 5 MHz, 20 uA peak | below -40 | -60.8 | -60.8 | -47.1 | dBc | extracted core | A |
+| phase at 5 MHz, whole macro after wake-up | -93 to -87 | -90.04 | -89.44 | -89.44 | deg | extracted core | A |
+| phase at 5 MHz at the chosen code | -93 to -87 | -90.04 | -89.44 | -89.44 | deg | extracted core | A |
+| phase, 10 mismatch samples at tt | -93 to -87 | -90.60 | | -89.40 | deg | extracted core | A |
+| current gain, 0.5 to 20 MHz | 0.89 to 1.12 | 0.964 | 0.964 to 0.992 | 1.001 | | extracted core | A |
+| highest gain, fast corner at 1.08 V (own row) | at most 1.12 | | | 1.007 | | extracted core | A |
+| highest gain, fast corner at 1.08 V and 9 uA (own row) | at most 1.12 | | | 1.028 | | extracted core | A |
+| THD at 5 MHz, 20 uA peak | below -40 | -55.7 | -55.7 | -45.0 | dBc | extracted core | A |
 | THD, fast corner at 1.08 V and 9 uA (own row) | below -40 | | | -42.4 | dBc | extracted core | A |
 | active supply current (tt only) | at most 800 | | 741 | | uA | extracted core | A |
-| power-down current at 85 C | at most 2 | 0.053 | 0.150 | 0.539 | uA | extracted core | A |
+| power-down current at 85 C | at most 2 | 0.053 | 0.152 | 0.539 | uA | extracted core | A |
 | amplitude error 2 us after PD falls | at most 5 | | below 0.001 | below 0.001 | % | extracted core | A |
 | zero-crossing error 2 us after PD falls | at most 3 | | below 0.001 | below 0.001 | ns | extracted core | A |
 | largest \|Iout\| from PD falling to READY (own row) | at most 30 | 19.4 | 19.4 | 23.9 | uA | extracted core | A |
 | IIN with PD high and the excitation running (own rows) | -0.1 to 0.6 | -0.017 | -0.014 to 0.015 | 0.017 | V | extracted core | A |
-| largest step between adjacent codes | at most 2.5 | 1.63 | 1.73 | 1.73 | deg | extracted core | A |
-| largest step, 10 mismatch samples at tt | at most 2.5 | 1.71 | | 1.77 | deg | extracted core | A |
+| largest step between adjacent codes | at most 2.5 | 1.69 | 1.79 | 1.79 | deg | extracted core | A |
+| largest step, 10 mismatch samples at tt | at most 2.5 | 1.77 | | 1.83 | deg | extracted core | A |
 | steps whose phase does not fall (own row) | none | | 0 | 0 | | extracted core | A |
-| chosen code from the nearer end | at least 2 | 5 | 14 | 14 | codes | extracted core | A |
+| chosen code from the nearer end | at least 2 | 5 | 15 | 15 | codes | extracted core | A |
 | phase margin, X1 follower loop | at least 45 | 61.4 | 70.8 | 78.5 | deg | extracted core | A |
-| phase margin, X2 follower loop | at least 45 | 66.1 | 72.9 | 79.0 | deg | extracted core | A |
+| phase margin, X2 follower loop | at least 45 | 66.2 | 72.9 | 79.0 | deg | extracted core | A |
 | phase margin, VCM follower | at least 45 | 76.4 | 79.7 | 83.4 | deg | extracted core | A |
-| phase margin, output mirror loop (own row) | at least 45 | 63.5 | 74.9 | 81.8 | deg | extracted core | A |
+| phase margin, output mirror loop (own row) | at least 45 | 63.6 | 74.9 | 81.8 | deg | extracted core | A |
 | X1, X2 and S against VCM in DC (own rows) | within 20 | 0.05 | 0.29 to 0.36 | 0.54 | mV | extracted core | A |
 | node A resistance over R (own row) | at least 30 | 89.5 | 101.5 | 113.3 | | extracted core | A |
-| phase with the 27 C code held, -40 to 85 C (stretch) | within 6 | 0.86 | 1.04 | 1.73 | deg from -90 | extracted core | A |
+| phase with the 27 C code held, -40 to 85 C (stretch) | within 6 | 0.51 | 1.26 | 1.54 | deg from -90 | extracted core | A |
 | output resistance at 1 MHz (stretch) | at least 100 | 465 | 478 | 515 | kOhm | extracted core | A |
-| model against transistors, phase at 5 MHz | at most 1.5 | 0.19 | 0.20 | 0.30 | deg | model and extracted core | A |
-| model against transistors, gain at 0.5, 5 and 20 MHz (own row) | at most 0.03 | 0.010 | 0.014 | 0.014 | | model and extracted core | A |
-| model's lowest gain at 0.5, 5 and 20 MHz (own row) | at least 0.89 | 0.965 | 0.966 | 0.966 | | model | A |
+| model against transistors, phase at 5 MHz | at most 1.5 | 0.18 | 0.25 | 0.29 | deg | model and extracted core | A |
+| model against transistors, gain at 0.5, 5 and 20 MHz (own row) | at most 0.03 | 0.004 | 0.004 | 0.013 | | model and extracted core | A |
+| model's lowest gain at 0.5, 5 and 20 MHz (own row) | at least 0.89 | 0.967 | 0.967 | 0.967 | | model | A |
 | control bench failures | 0 | | 0 | | | RTL in Icarus around the model | A |
 | unknown outputs after reset | 0 | | 0 | | | RTL in Icarus | A |
 | route violations of quad_ctrl | 0 | | 0 | | | OpenROAD flow | A |
@@ -223,10 +223,10 @@ if IREF carries current.
 
 | parameter | meaning | default | from |
 | --- | --- | --- | --- |
-| gain | copy gain of the section at 5 MHz | 1.0009 | the block section at 5 MHz, median over codes |
+| gain | copy gain of the section at 5 MHz | 1.0008 | the block section at 5 MHz, median over codes |
 | f_peak, q_peak | the copies' peaking, a second-order term | 95.8 MHz, 2 | ccii_do and out_mirror at 5 and 20 MHz |
-| t_lag | the R path's lag left after the lead capacitor | 0.70 ns | the block section's rise from 5 to 20 MHz |
-| r_code0, r_bit0..r_bit4 | R at code 0 and each bit's step | 3966 Ohm; 139, 264, 514, 1008, 1984 Ohm | trim_bank at all 32 codes |
+| t_lag | the R path's lag left after the lead capacitor | 0.71 ns | the block section's rise from 5 to 20 MHz |
+| r_code0, r_bit0..r_bit4 | R at code 0 and each bit's step | 3733 Ohm; 139, 265, 514, 1009, 1985 Ohm | trim_bank at all 32 codes |
 | rx | X resistance of the second conveyor | 93.6 Ohm | ccii_do |
 | c, cz, c_lead | C, the Z12 output capacitance and Cp | 5.101 pF, 43.3 fF, 0.265 pF | quad_cap and ccii_do |
 | g_node | node A's conductance | 1.55 uS | quad_cap and ccii_do at 0.5 MHz |
@@ -235,8 +235,8 @@ if IREF carries current.
 The defaults are the tt set of the model bench in run A (`signoff sim signoff/morrow_quad.toml
 model --corner tt`, core extracted). The bench derives its own set at every corner from block runs
 and one wake-up transient of the macro, and compares the model with the transistors at the code
-that the trim search chose there. The agreement in run A is 0.20, 0.30 and 0.19 degrees at 5 MHz
-(tt, slow, fast; row model_phase) and 0.014, 0.012 and 0.010 in gain at 0.5, 5 and 20 MHz (own row
+that the trim search chose there. The agreement in run A is 0.25, 0.29 and 0.18 degrees at 5 MHz
+(tt, slow, fast; row model_phase) and 0.004, 0.013 and 0.009 in gain at 0.5, 5 and 20 MHz (own row
 model_gain). At slow and fast t_release reads 1240 and 750 ns. t_release and t_wake are fitted to
 the transistors' own envelope, so the bench's figures for the wake-up at 0.5 and 1 us test the
 shape of the model's wake-up rather than predict it.
@@ -296,11 +296,11 @@ the carry from 15 to 16 turns on the four lower bits' gates in place of the MSB'
 
 | corner | chosen code | smallest step | largest step |
 | --- | --- | --- | --- |
-| tt | 14 | 0.64 deg | 1.73 deg |
-| slow | 5 | 0.59 deg | 1.63 deg |
-| fast | 25 | 0.61 deg | 1.65 deg |
+| tt | 16 | 0.66 deg | 1.79 deg |
+| slow | 7 | 0.62 deg | 1.70 deg |
+| fast | 26 | 0.63 deg | 1.69 deg |
 
-The phase after trim therefore lies within half the largest step, 0.87 degrees, of -90 before
+The phase after trim therefore lies within half the largest step, 0.90 degrees, of -90 before
 measurement error.
 
 ### Measurement error budget
@@ -310,12 +310,12 @@ measurement error.
 | skew between the two sense paths, after calibration | 0.10 deg |
 | the 5 MHz components over 10 periods, including the tester's noise | 0.10 deg |
 | the chip's test path, switches and pads | 0.20 deg |
-| test temperature within 5 C of 27 C (about 0.01 deg/C at tt with the code held) | 0.05 deg |
+| test temperature within 5 C of 27 C (about 0.02 deg/C at tt with the code held) | 0.10 deg |
 | total, rounded up | 0.5 deg |
 
 With the half step, a good part reads within 1.4 degrees of -90 at its chosen code, well inside the
-2.5 degree reject limit. With the 27 C code kept, the phase stays within 1.04 degrees of -90 from
--40 to 85 C at tt (1.73 at slow, 0.86 at fast), from AC runs at -40, 27 and 85 C on the extracted
+2.5 degree reject limit. With the 27 C code kept, the phase stays within 1.26 degrees of -90 from
+-40 to 85 C at tt (1.54 at slow, 0.51 at fast), from AC runs at -40, 27 and 85 C on the extracted
 core (run A, stretch row phase_temperature).
 
 The chosen code over 100 mismatch samples at slow and at fast is recorded in doc/crossings.rst
@@ -330,10 +330,10 @@ has no area of its own yet.
 | block | area |
 | --- | --- |
 | ccii_do (placed twice) | 6589 um2 |
-| trim_bank | 5873 um2 |
-| quad_cap | 4965 um2 |
+| trim_bank | 5233 um2 |
+| quad_cap, with the lead capacitor | 6120 um2 |
 
-The drawn blocks add up to 24016 um2 with both conveyors counted.
+The drawn blocks add up to 24531 um2 with both conveyors counted.
 
 ![ccii_do](ccii_do_layout.png)
 ![trim_bank](trim_bank_layout.png)
@@ -341,9 +341,8 @@ The drawn blocks add up to 24016 um2 with both conveyors counted.
 
 ## Plots
 
-The plots are written by `python3 doc/plot_curves.py build/signoff/morrow_quad/spec --function
-DIR/spec/function/tt` from run A, a function run with `--out DIR` and the table of run B. Each
-title names its run and view.
+The plots are written by `python3 doc/plot_curves.py build/signoff/morrow_quad/spec` from run A
+and the table of run B. Each title names its run and view.
 
 Phase against code at the three corners, from the trim bench's AC phases in run A (extracted
 core). The grey band is the specification's -93 to -87 degrees.
@@ -354,8 +353,11 @@ Gain from 0.5 to 20 MHz at the chosen code, run A (extracted core).
 
 ![gain](gain.png)
 
-A burst at tt with quad_ctrl driving PD, from `signoff sim signoff/morrow_quad.toml function
---corner tt` (extracted core). The dotted lines mark PD falling and READY rising.
+A burst at tt with quad_ctrl driving PD, the function run of run A (extracted core). The dotted
+lines mark PD falling and READY rising. IOUT stays off until EN releases it, 0.96 us after PD falls,
+and is settled well before READY. The spike in Iin at the very start is the bench's own reset, when
+PD first rises and the tie pulls IIN from VCM to VSS through the excitation's 1 pF, and the dip
+just after PD falls is IIN rising with VCM the same way.
 
 ![burst](burst.png)
 
