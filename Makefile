@@ -145,13 +145,14 @@ MISMATCH_SAMPLES := 100
 
 .PHONY: mismatch
 
+# The corners run side by side, each on half the cores.
 mismatch: netlist layout
 	@rm -rf $(BUILD)/mismatch && mkdir -p $(BUILD)/mismatch
 	@for corner in $(MISMATCH_CORNERS); do \
-	  signoff sim signoff/morrow_quad.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) \
-	    --out $(BUILD)/mismatch/$$corner >$(BUILD)/mismatch/$$corner.log 2>&1 \
-	    || { cat $(BUILD)/mismatch/$$corner.log; exit 1; }; \
-	done
+	  signoff sim signoff/morrow_quad.toml trim --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	    -j $$(( ($(JOBS) + 1) / 2 )) --out $(BUILD)/mismatch/$$corner >$(BUILD)/mismatch/$$corner.log 2>&1 & \
+	done; failed=0; for job in $$(jobs -p); do wait $$job || failed=1; done; \
+	for corner in $(MISMATCH_CORNERS); do tail -n 3 $(BUILD)/mismatch/$$corner.log; done; [ $$failed = 0 ]
 	$(PYTHON) -m morrow_quad.records mismatch $(BUILD)/mismatch "$(MISMATCH_CORNERS)" >$(BUILD)/mismatch/results.txt
 	@cat $(BUILD)/mismatch/results.txt
 

@@ -411,3 +411,28 @@ The planted short output copy leaves the model's agreement with the transistors 
 because the model's parameters come from the same faulty mirror block. The model bench therefore
 also prints the model's own lowest gain at 0.5, 5 and 20 MHz, held by the own row model_gain_low at
 the specification's 0.89, which the fault fails with 0.823.
+
+THD at slow with the reference at 11 uA
+---------------------------------------
+
+``make crossings`` runs every macro bench with the reference at 9 and at 11 uA. At the slow corner
+with 11 uA, THD reads -35.7 dBc against -40 dBc (``signoff sim signoff/morrow_quad.toml thd --corner
+slow --at iref=11e-6``). VCM is an rppd drop fed from IREF, so it rises with the reference and with
+the wcs passives, to 0.431 V there against 0.357 V with 9 uA, and at 1.08 V and -40 C the trim
+switches' NMOS side then has too little overdrive. The same VCM falls to its lowest with 9 uA and
+bcs passives, where node A's stack needs it (THD -42.4 dBc at the fast corner with 1.08 V and 9 uA).
+Three attempts on the VCM string, in scratch decks on the extracted core with each case's code
+held, show that no single string serves both ends:
+
+==================  =====================  ===========================
+VCM string unit     slow, 11 uA, code 3    fast, 1.08 V, 9 uA, code 26
+==================  =====================  ===========================
+38 um (the design)  -35.7 dBc (0.431 V)    -42.4 dBc (0.352 V)
+36 um               -38.9 dBc (0.411 V)    -39.2 dBc (0.335 V)
+35 um               -40.6 dBc (0.401 V)    -37.6 dBc (0.326 V)
+34 um               -42.3 dBc (0.390 V)    not run
+==================  =====================  ===========================
+
+The remedy is a VCM that does not follow IREF times the rppd string, so that its spread is set by
+what the switches and node A's stack need rather than by the reference and the passives. That is
+left open and stands in signoff/pending.
