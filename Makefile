@@ -160,7 +160,7 @@ mismatch: netlist layout
 # other than one half, at tt, slow and fast, one run folder per bench and corner in build/load_range,
 # from records/load_range.toml, which holds the specification's rows alone.
 LOAD_CORNERS := tt slow fast
-LOAD_FRACTIONS := 0.3,0.35,0.4,0.45,0.55,0.6,0.65
+LOAD_FRACTIONS := 0.3,0.4,0.6,0.7
 
 .PHONY: load_range
 

@@ -197,7 +197,8 @@ fast from ``signoff run signoff/morrow_quad.toml`` with ccii_do, trim_bank and q
      - The PMOS current sources of both conveyors and of out_mirror sit 5 to 50 mV below Vdsat,
        because VBPC is a fixed rppd drop.
      - spends output resistance and copy accuracy unseen
-     - VBPC from a replica of source and cascode with a wide-swing diode (quad_bias).
+     - VBPC from a replica of source and cascode with a wide-swing diode (quad_bias). The
+       sources leaving triode and the new VBV line take 28.5 uA more (741 uA at tt).
      - Headroom record (``make cascode``, doc/crossings.rst): sources 56 to 72 mV above Vdsat at
        DC and at the peaks at every corner and crossing. output_resistance 465 kOhm, node_a_resistance
        89.5 R.
@@ -215,7 +216,7 @@ fast from ``signoff run signoff/morrow_quad.toml`` with ccii_do, trim_bank and q
      - six times the signal peak at the next stage's input
      - VBPC stays clamped until a detect sees VBN up; IIN and node A are tied to VCM until the
        loops settle; IOUT's output branch runs into dump cascodes until EN, which a second ramp
-       raises last.
+       raises last. The sequence draws about 0.9 uA once settled.
      - Own row wake_peak 23.9 uA (slow) against 30 uA; wake rows below 0.0005 % and 0.0002 ns.
    * - E5
      - IIN and node A float in power-down, and IIN swings from -0.30 to +0.74 V with the
