@@ -143,7 +143,7 @@ def test_envelope_refuses_a_short_record():
 # the compiled model against the formula the fit uses
 
 # the model's output resistance and the surroundings' load, 1 kOhm with 0.5 pF
-R_OUT = 340e3
+R_OUT = 478e3
 LOAD = (1e3, 0.5e-12)
 
 
