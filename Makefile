@@ -112,7 +112,7 @@ CROSSING_BLOCKS := ccii_do_iz trim_bank_ratio quad_cap_c
 # tails and the VCM follower, in DC and at the signal's peaks. Each corner runs at the code that the
 # trim search chose there on the extracted core (make crossings). Every figure goes to build/cascode/CORNER.txt, the worst of each group is
 # printed.
-CASCODE_CODES := tt:13 fast:23 slow:3 fast_hot_low:22 ss_bcs:23 ff_wcs:5 fs:13 sf:13
+CASCODE_CODES := tt:16 fast:26 slow:7 fast_hot_low:26 ss_bcs:27 ff_wcs:8 fs:16 sf:16
 
 cascode: netlist
 	@rm -rf $(BUILD)/cascode && mkdir -p $(BUILD)/cascode

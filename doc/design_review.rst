@@ -206,9 +206,9 @@ fast from ``signoff run signoff/morrow_quad.toml`` with ccii_do, trim_bank and q
      - The sinks and the node A cascode reach triode at the swing's low peak.
      - THD and node A resistance at their edge at slow and 1.08 V
      - VBN from a replica of the sinks with a wide-swing diode.
-     - Headroom record: sinks 38 to 48 mV above Vdsat at DC but 0 to 9 mV at the peaks, and the
-       node A stack -49 to -68 mV at the low peak at fast_hot_low and ss_bcs. Open: the stack
-       needs a higher VCM, which in turn needs a wider input pair for the tail (listed in
+     - Headroom record: sinks 39 to 48 mV above Vdsat in DC but -4 to 9 mV at the peaks, and the
+       node A stack -41 to -67 mV at the low peak at fast, fast_hot_low and ss_bcs. Open: the
+       stack needs a higher VCM, which in turn needs a wider input pair for the tail (listed in
        signoff/pending).
    * - E4
      - The bias wakes in the wrong order: PMOS sources conduct before the sinks, S rises to the
