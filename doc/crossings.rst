@@ -2,86 +2,151 @@ Crossings
 =========
 
 The sign-off corners put slow transistors with high-value passives and fast transistors with
-low-value passives. The specification's ranges also allow the combinations below, so before the
-corners counted as closed we ran each bench once at each of them. The configuration is
-crossings/morrow_quad.toml, which includes signoff/morrow_quad.toml and adds the crossings as
-corners. It lives outside signoff/, so CI leaves it out.
+low-value passives, each with one end of the reference's spread. The specification's ranges also
+allow the combinations below, and the chip's reference spreads by 10 % either way whatever the
+process does, so every macro bench runs once at each crossing with the reference at 9 uA and again
+at 11 uA. The configuration is crossings/morrow_quad.toml, which includes signoff/morrow_quad.toml
+and adds the crossings as corners. It lives outside signoff/, so CI leaves it out.
 
-=============  =========  =======  ======  ========  ====
-crossing       process    supply   temp    passives  iref
-=============  =========  =======  ======  ========  ====
-slow           ss         1.08 V   -40 C   wcs       9 uA
-fast_hot_low   ff         1.08 V   85 C    bcs       11 uA
-ss_bcs         ss         1.2 V    27 C    bcs       10 uA
-ff_wcs         ff         1.2 V    27 C    wcs       10 uA
-fs             fs         1.2 V    27 C    typical   10 uA
-sf             sf         1.2 V    27 C    typical   10 uA
-=============  =========  =======  ======  ========  ====
+=============  =========  =======  ======  ========
+crossing       process    supply   temp    passives
+=============  =========  =======  ======  ========
+slow           ss         1.08 V   -40 C   wcs
+fast_hot_low   ff         1.08 V   85 C    bcs
+ss_bcs         ss         1.2 V    27 C    bcs
+ff_wcs         ff         1.2 V    27 C    wcs
+fs             fs         1.2 V    27 C    typical
+sf             sf         1.2 V    27 C    typical
+=============  =========  =======  ======  ========
 
 The slow crossing (slow and cold) is the sign-off's slow corner. The figures below come from one
-run of ``make crossings`` (6.5 minutes on 8 cores) on the final design, with ccii_do, trim_bank
-and quad_cap extracted and quad_bias and out_mirror as schematics, and no mismatch. The cascode headroom comes from ``make
-cascode``, on the schematic. Each run's full output is in build/crossings/ after ``make
-crossings``.
+run of ``make crossings`` on the design as signed off, with ccii_do, trim_bank and quad_cap
+extracted and quad_bias and out_mirror as schematics, and no mismatch. The rows "at 1.08 V" come
+from the own rows gain_high_low_supply and thd_low_reference, which signoff also prints at each
+crossing with the supply moved to 1.08 V (at slow and fast_hot_low the supply is already 1.08 V).
+Each run's full output is in build/crossings/ after ``make crossings``.
 
-Results
--------
+Results with the reference at 9 uA
+----------------------------------
+
+==============================  ================  ================  ================  ================  ================  ================
+figure                          slow              fast_hot_low      ss_bcs            ff_wcs            fs                sf
+==============================  ================  ================  ================  ================  ================  ================
+code (margin)                   7 (7)             26 (5)            27 (4)            8 (8)             16 (15)           17 (14)
+phase at the code, deg          -90.04            -90.10            -90.41            -89.28            -89.37            -90.55
+smallest and largest step, deg  0.62, 1.70        0.60, 1.62        0.61, 1.67        0.70, 1.91        0.68, 1.82        0.66, 1.81
+function, deg                   -90.04            -90.10            -90.40            -89.28            -89.37            -90.55
+gain, lowest                    0.970             0.972             0.970             0.971             0.970             0.969
+gain, highest                   0.999             1.028             1.008             1.004             1.002             1.004
+gain, highest at 1.08 V         0.999             1.028             1.012             1.006             1.007             1.006
+THD, dBc                        -45.0             -42.4             -42.6             -57.1             -52.2             -53.5
+THD at 1.08 V, dBc              -45.0             -42.4             -41.7             -56.3             -51.9             -53.1
+wake error, % and ns            5e-04, 2e-04      1e-05, 3e-06      2e-04, 4e-05      2e-04, 4e-05      1e-04, 2e-05      2e-04, 3e-05
+wake_peak, uA                   23.9              19.7              25.1              19.3              19.5              23.8
+IIN asleep, V                   -0.017 to 0.017   -0.017 to 0.018   -0.015 to 0.015   -0.014 to 0.014   -0.014 to 0.014   -0.015 to 0.015
+margin X1, X2, deg              78.5, 79.0        62.8, 67.7        66.1, 69.8        74.2, 75.3        71.3, 73.3        69.8, 72.1
+margin VCM, mirror, deg         83.4, 81.8        75.3, 65.3        76.4, 70.1        81.6, 77.8        78.8, 75.3        79.1, 74.1
+power-down at 85 C, uA          0.053             0.418             0.058             0.467             0.238             0.112
+VCM, V                          0.357             0.352             0.322             0.418             0.372             0.366
+X2 against VCM, mV              0.54              0.22              0.39              0.26              0.32              0.33
+model, deg and gain             0.29, 0.013       0.37, 0.012       0.25, 0.011       0.27, 0.010       0.28, 0.006       0.24, 0.008
+==============================  ================  ================  ================  ================  ================  ================
+
+Results with the reference at 11 uA
+-----------------------------------
+
+==============================  ================  ================  ================  ================  ================  ================
+figure                          slow              fast_hot_low      ss_bcs            ff_wcs            fs                sf
+==============================  ================  ================  ================  ================  ================  ================
+code (margin)                   3 (3)             26 (5)            27 (4)            8 (8)             16 (15)           16 (15)
+phase at the code, deg          -89.68            -89.93            -90.21            -89.98            -89.58            -89.65
+smallest and largest step, deg  0.45, 1.35        0.58, 1.56        0.59, 1.62        0.68, 1.83        0.66, 1.77        0.64, 1.73
+function, deg                   -89.68            -89.93            -90.21            -89.98            -89.58            -89.64
+gain, lowest                    0.965             0.967             0.964             0.961             0.960             0.959
+gain, highest                   0.991             1.007             0.991             0.986             0.985             0.984
+gain, highest at 1.08 V         0.991             1.007             0.998             0.999             1.005             0.999
+THD, dBc                        -35.7             -52.1             -52.4             -58.4             -57.7             -59.7
+THD at 1.08 V, dBc              -35.7             -52.1             -52.1             -44.0             -45.8             -41.3
+wake error, % and ns            2e-05, 5e-06      3e-06, 4e-07      3e-06, 1e-06      1e-06, 4e-06      4e-06, 2e-06      5e-06, 2e-06
+wake_peak, uA                   29.1              19.7              24.9              26.6              26.3              19.4
+IIN asleep, V                   -0.017 to 0.017   -0.017 to 0.018   -0.015 to 0.015   -0.014 to 0.014   -0.014 to 0.014   -0.015 to 0.015
+margin X1, X2, deg              85.5, 85.5        64.2, 68.7        66.4, 70.0        75.2, 76.1        72.5, 74.4        70.2, 72.4
+margin VCM, mirror, deg         87.0, 87.8        76.3, 67.3        77.5, 70.6        83.4, 78.5        80.1, 76.3        80.6, 74.3
+power-down at 85 C, uA          0.051             0.418             0.058             0.466             0.239             0.110
+VCM, V                          0.431             0.423             0.390             0.504             0.450             0.443
+X2 against VCM, mV              1.10              0.41              0.46              0.38              0.46              0.40
+model, deg and gain             0.57, 0.009       0.24, 0.009       0.14, 0.009       0.25, 0.007       0.24, 0.003       0.22, 0.003
+==============================  ================  ================  ================  ================  ================  ================
+
+The wake error gives the amplitude error in % and the crossing error in ns, 2 us after PD falls.
+VCM is the DC level of the VCM line from the dc_align bench, which shows how it follows the
+reference and the passives: 0.322 V at ss_bcs with 9 uA and 0.504 V at ff_wcs with 11 uA.
+
+The drawn blocks' own decks run once at each crossing, at the corner's own reference:
 
 =========================  ======  ============  ======  ======  ======  ======
-figure                     slow    fast_hot_low  ss_bcs  ff_wcs  fs      sf
+block figure               slow    fast_hot_low  ss_bcs  ff_wcs  fs      sf
 =========================  ======  ============  ======  ======  ======  ======
-code (margin)              4 (4)   22 (9)        23 (8)  5 (5)   13      13
-phase at the code, deg     -90.34  -89.65        -89.91  -90.57  -90.53  -90.55
-largest step, deg          1.59    1.52          1.57    1.72    1.68    1.65
-function, deg              -90.34  -89.65        -89.91  -90.57  -90.53  -90.55
-gain, lowest               0.986   0.971         0.982   0.983   0.982   0.982
-gain, highest              1.093   1.119         1.113   1.093   1.100   1.102
-gain, highest at 1.08 V    1.093   1.119         1.124   1.096   1.106   1.107
-THD, dBc                   -50.9   -44.4         -45.0   -61.5   -57.2   -58.8
-wake error, %              <1e-5   <1e-5         <1e-5   <1e-5   <1e-5   <1e-5
-margin X1, deg             77.7    61.2          63.9    74.5    70.9    69.2
-margin X2, deg             80.1    68.6          70.3    77.5    75.0    73.8
-margin VCM, deg            84.6    81.1          78.4    83.5    81.1    80.8
-margin mirror, deg         81.0    63.3          67.7    77.8    74.6    73.2
-power-down at 85 C, uA     0.024   0.228         0.026   0.242   0.121   0.060
-X2 against VCM, mV         0.43    0.06          0.25    0.13    0.18    0.23
 ccii_do Iz1/Ix at 5 MHz    1.0028  1.0015        1.0027  1.0014  1.0022  1.0017
-trim_bank R31/R0           1.706   1.842         1.855   1.898   1.891   1.870
-quad_cap C, pF             5.59    4.58          4.58    5.59    5.09    5.09
-cascode DC margin, mV      65      25            47      96      69      56
-node A cascode peak, mV    -11     -47           -27     21      -7      -4
-model against transistors  0.27    0.39          0.31    0.20    0.23    0.22
+trim_bank R31/R0           1.780   1.938         1.954   2.005   1.997   1.971
+quad_cap C, pF             5.59    4.59          4.59    5.59    5.09    5.09
+quad_cap Cp, pF            0.291   0.239         0.239   0.291   0.265   0.265
 =========================  ======  ============  ======  ======  ======  ======
-
-The row "gain, highest at 1.08 V" comes from the own row gain_high_low_supply, which signoff also
-prints at each crossing with the supply moved to 1.08 V. At slow and fast_hot_low the supply is
-already 1.08 V.
-
-The model row (degrees, limit 1.5) was added after that run. It comes from the model bench alone at
-each crossing (``signoff sim crossings/morrow_quad.toml model --corner CROSSING --samples 0``, one
-run each), with the same design, and ``make crossings`` now includes it.
-
-The wake error stands for both wake rows: the amplitude error is under 1e-5 % and the crossing
-error under 0.001 ps everywhere.
 
 Misses
 ------
 
-The highest gain is at low supply. At fast_hot_low it first read 1.1216 against 1.12, so the case
-became the own row gain_high_low_supply in signoff/morrow_quad.toml (the fast corner at 1.08 V),
-and the design was mended until it read 1.1193 (doc/failures.rst, "Gain at 20 MHz on the extracted
-core"). The same row, printed at ss_bcs with the supply moved to 1.08 V, reads 1.1236. That
-combination (ss transistors, bcs passives, 27 C, 1.08 V) is allowed by the specification's ranges
-but is not one of the crossings above or a sign-off corner, and it stands in signoff/pending as
-crossing_gain_ss_bcs_low_supply. ``make crossings`` exits 0 and records this miss in
-build/crossings/gain.ss_bcs.log with exit status 1.
+One run misses a row of the specification: THD at slow with the reference at 11 uA reads -35.7
+dBc against -40 dBc, and ``make crossings`` records it with exit status 1 in
+build/crossings/thd.slow.11e-6.log. VCM follows IREF times an rppd string, so it rises to 0.431 V
+there, and at 1.08 V and -40 C the trim switches' NMOS side loses its overdrive. The attempts and
+the remedy are in doc/failures.rst ("THD at slow with the reference at 11 uA"), and the case stands
+in signoff/pending as crossing_thd_slow_high_reference. Every other row holds at every crossing
+with both references, among them the highest gain (1.028 at fast_hot_low with 9 uA), the chosen
+code's margin (3 at slow with 11 uA) and the IOUT peak at wake-up (29.1 uA at slow with 11 uA,
+against 30).
 
-The cascode headroom budget (50 mV above Vdsat) is missed in DC by the branch cascodes at
-fast_hot_low (25 mV) and ss_bcs (47 mV), and the node A cascode runs near or below Vdsat at its
-low peak at most corners (doc/failures.rst, "Node A cascode at the signal peak"). These are budget
-figures of ours, not rows of the specification, and every row they protect (thd, gain, phase) is
-met at those crossings, with THD at -44.4 and -45.0 dBc against -40 dBc.
+The highest gain at 1.08 V with ss transistors and bcs passives, which stood in signoff/pending at
+1.1236 before the lead capacitor, now reads 1.012 with 9 uA and 0.998 with 11 uA.
 
-In the first run of the crossings, before VCM got its own 2 pF, the function bench at ff_wcs read
--62 degrees: the output mirror fell into a limit cycle after wake-up. That failure and its fix are
-in doc/failures.rst ("Output mirror limit cycle through the shared lines").
+Headroom
+--------
+
+``make cascode`` runs tb/cascode.sp on the schematic (it probes devices by name) at each corner and
+crossing, at the code that the trim search chose there on the extracted core, with 20 uA at 5 MHz
+running. It prints Vds - Vdsat of every device in each group, in DC and at the signal's peaks over
+one microsecond of the transient, and the worst of each group. The table gives the worst at the
+peaks, in mV, with the plan's target of at least 50 mV (0 mV for the node A stack at its low peak).
+
+======================  ======  ======  ======  ============  ======  ======  ======  ======
+group, at the peaks     tt      slow    fast    fast_hot_low  ss_bcs  ff_wcs  fs      sf
+======================  ======  ======  ======  ============  ======  ======  ======  ======
+tail                    61      -14     176     -32           67      56      34      90
+pair                    126     119     123     117           92      160     129     122
+pair cascode            72      87      41      34            56      84      118     23
+source                  64      56      71      56            65      61      65      62
+source cascode          92      124     77      -21           94      95      90      96
+sink                    4       9       2       -4            8       1       0       8
+sink cascode            43      52      14      6             -13     102     51      36
+node A stack            -5      7       -41     -47           -67     -2      -3      -13
+follower                181     84      81      82            172     150     153     173
+follower tail, lower    -46     -37     -53     -53           -45     -47     -46     -46
+VCM - replica, mV       -1.4    -6.9    5.2     -2.3          -2.2    -0.5    -1.7    -1.1
+VCM slope, V/V          0.072   0.080   0.065   0.065         0.073   0.071   0.071   0.072
+trim code               16      7       26      26            27      8       16      16
+======================  ======  ======  ======  ============  ======  ======  ======  ======
+
+The PMOS sources, which sat 5 to 61 mV below Vdsat with VBPC from a fixed rppd drop, now keep 56 to
+71 mV at every corner and crossing. The follower's tail is a self-cascode whose lower device runs
+below Vdsat by design, so that the upper one and VCM stay put over the supply, and it has a group
+of its own. VCM sits within 7 mV of its replica and moves 0.065 to 0.080 V per volt of supply at
+every corner and crossing.
+
+The misses are the NMOS sinks and their cascodes at the peaks, node A's stack at its low peak at
+fast, fast_hot_low and ss_bcs, the conveyors' tails at slow and fast_hot_low, the pair cascodes on
+VBPL at fast, fast_hot_low and sf, and out_mirror's IOUT cascode at fast_hot_low. They all come back
+to VCM's window: node A's stack and the sinks want it higher, and the tails and the trim switches
+want it lower, while VCM follows IREF times an rppd string. Each stands in signoff/pending. The DC
+column of the record at fast and ff_wcs is not used here: its operating point under source stepping
+fell into another state there, and the transient's figures, which include the DC level, stand for
+both.
