@@ -87,7 +87,7 @@ quad_ctrl is synthesised logic beside the macro, clocked at 20 MHz.
 | temperature | -40 to 85 C |
 | reference IREF | 10 uA (9 to 11 uA at the slow and fast corners) |
 | excitation at IIN | 20 uA peak sine at 5 MHz |
-| load at IOUT | 1 kOhm to VDD/2 with 0.5 pF |
+| load at IOUT | 1 kOhm to VDD/2 with 0.5 pF; the rows hold with the next stage's input anywhere from 0.3 to 0.7 of VDD (run D) |
 | quad_ctrl clock | 20 MHz |
 
 Every testbench uses the same surroundings: the excitation through 1 MOhm and 1 pF (a cascoded
@@ -113,6 +113,11 @@ The runs are:
 - [B] `make thd_sweep`, the thd bench at six amplitudes, core extracted.
 - [C] `make records`, the Verilog-A model with its parameters from block runs at each corner and
   temperature.
+- [D] `make load_range`, gain and THD with the next stage's input level moved, core extracted.
+
+Runs B and C were made on the design before the lead capacitor, the bias lines from replicas and the
+wake-up sequence, and have not been repeated since, so their figures and plots stand for that
+design.
 
 | parameter | limit | min | typ | max | unit | view | run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
