@@ -99,6 +99,20 @@ DAC), the load above, and the reference as a PMOS mirror from VDD. The corners a
 | slow | ss | 1.08 V | -40 C | wcs | 9 uA |
 | fast | ff | 1.32 V | 85 C | bcs | 11 uA |
 
+The next stage's input level moves IOUT's DC level, which the output cascodes must follow. Run D
+returns the 1 kOhm load to 0.3, 0.4, 0.6 and 0.7 of VDD instead of one half, with the code chosen
+again at each level, at tt, slow and fast:
+
+| corner | gain, lowest to highest over the levels | THD over the levels |
+| --- | --- | --- |
+| tt | 0.956 to 0.993 | -53.7 to -56.0 dBc |
+| slow | 0.964 to 1.001 | -44.8 to -45.1 dBc |
+| fast | 0.959 to 1.002 | -51.0 to -52.8 dBc |
+
+So the rows hold with the next stage's input anywhere from 0.3 to 0.7 of VDD at the three corners.
+Levels beyond that range were not run. Note that at fast_hot_low (1.08 V and 85 C) IOUT's PMOS
+cascode already runs near Vdsat with the load at one half of VDD (doc/crossings.rst, Headroom).
+
 ## Electrical characteristics
 
 All rows are after trim, each corner with the code that the trim search chose there. The minimum
