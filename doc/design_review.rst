@@ -319,7 +319,8 @@ The changed plan, read once more
      - The trim centring did not close at the slow end once the lag was counted.
      - trim_margin fails at slow under mismatch
      - Centred after the gain remedy, on the whole macro with the lag included (E7).
-     - trim_margin; the 100-sample record.
+     - trim_margin; the 100-sample record: codes 4 to 10 at slow (97 samples, 3 gave no operating
+       point) and 24 to 28 at fast, least margin 3.
    * - F5
      - Capacitance-only extraction can't see trim_bank's wiring resistance.
      - about 2 codes unseen

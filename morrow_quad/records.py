@@ -447,12 +447,19 @@ MISMATCH_FIGURES = ("code", "code_margin", "phase_deg", "step_max_deg")
 
 
 def mismatch_table(runs, corner):
-    """Per-sample trim figures of one corner's mismatch run, in sample order."""
+    """Per-sample trim figures of one corner's mismatch run in sample order, and the samples that gave
+    none, with the reason."""
     folder = Path(runs) / corner / "spec" / "trim"
     samples = sorted(folder.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rpartition("_")[2]))
     if not samples:
         raise measure.MeasurementError(f"{folder} holds no mismatch samples")
-    return [read_figures(sample / "command.log", MISMATCH_FIGURES) for sample in samples]
+    table, failed = [], []
+    for sample in samples:
+        try:
+            table.append(read_figures(sample / "command.log", MISMATCH_FIGURES))
+        except measure.MeasurementError as problem:
+            failed.append((sample.name, str(problem)))
+    return table, failed
 
 
 def mismatch_main(arguments):
@@ -461,10 +468,11 @@ def mismatch_main(arguments):
     parser.add_argument("corners", help="corner names, separated by spaces")
     options = parser.parse_args(arguments)
     try:
-        tables = {corner: mismatch_table(options.runs, corner) for corner in options.corners.split()}
+        results = {corner: mismatch_table(options.runs, corner) for corner in options.corners.split()}
     except measure.MeasurementError as error:
         print(f"mismatch record not collected: {error}", file=sys.stderr)
         return 1
+    tables = {corner: table for corner, (table, _) in results.items()}
 
     print("| corner | samples | code, least to greatest | code mean | code sigma | least margin | "
           "samples at margin 2 or less | phase, least to greatest (deg) | largest step (deg) |")
@@ -482,7 +490,10 @@ def mismatch_main(arguments):
         for row in table:
             counts[int(row["code"])] = counts.get(int(row["code"]), 0) + 1
         print(f"{corner}: " + ", ".join(f"code {code} in {count}" for code, count in sorted(counts.items())))
-    return 0
+    failures = [(corner, name, problem) for corner, (_, failed) in results.items() for name, problem in failed]
+    for corner, name, problem in failures:
+        print(f"{corner}: {name} gave no figures: {problem}")
+    return 1 if failures else 0
 
 
 def main(arguments=None):

@@ -186,14 +186,14 @@ def test_mismatch_table_reads_every_sample_in_order(tmp_path):
     for index, code in ((10, 7), (2, 5)):
         write_sample(tmp_path, "slow", index,
                      f"phase_deg = -89.6\nstep_max_deg = 1.69\ncode_margin = {code}\ncode = {code}\n")
-    table = records.mismatch_table(tmp_path, "slow")
-    assert [row["code"] for row in table] == [5, 7]
+    table, failed = records.mismatch_table(tmp_path, "slow")
+    assert [row["code"] for row in table] == [5, 7] and not failed
 
 
-def test_mismatch_table_refuses_a_sample_without_its_code(tmp_path):
+def test_mismatch_table_lists_a_sample_without_its_code(tmp_path):
     write_sample(tmp_path, "fast", 1, "phase_deg = -89.6\nstep_max_deg = 1.69\ncode_margin = 6\n")
-    with pytest.raises(MeasurementError, match="no figure code"):
-        records.mismatch_table(tmp_path, "fast")
+    table, failed = records.mismatch_table(tmp_path, "fast")
+    assert not table and failed[0][0] == "fast_sample_1" and "no figure code" in failed[0][1]
 
 
 def test_mismatch_table_refuses_a_corner_with_no_samples(tmp_path):
