@@ -159,12 +159,12 @@ the fast corner (core extracted, quad_bias and out_mirror as schematics), with t
 again for each sample. ``python3 -m morrow_quad.records mismatch build/mismatch "slow fast"``
 collects them.
 
-======  =======  =============  =====  =====  ===========  ==================  ============
-corner  samples  codes          mean   sigma  least margin  phase, deg          largest step
-======  =======  =============  =====  =====  ===========  ==================  ============
-slow    97       4 to 10        6.80   1.09   4             -90.72 to -89.26    1.80 deg
-fast    100      24 to 28       26.05  0.77   3             -90.51 to -89.47    1.74 deg
-======  =======  =============  =====  =====  ===========  ==================  ============
+======  =======  ========  =====  =====  ============  ================  ============
+corner  samples  codes     mean   sigma  least margin  phase, deg        largest step
+======  =======  ========  =====  =====  ============  ================  ============
+slow    97       4 to 10   6.80   1.09   4             -90.72 to -89.26  1.80 deg
+fast    100      24 to 28  26.05  0.77   3             -90.51 to -89.47  1.74 deg
+======  =======  ========  =====  =====  ============  ================  ============
 
 At slow the codes fell 4 in 1 sample, 5 in 8, 6 in 31, 7 in 32, 8 in 20, 9 in 4 and 10 in 1; at fast
 24 in 1, 25 in 21, 26 in 53, 27 in 22 and 28 in 3. No sample came within the specification's margin
