@@ -1,7 +1,6 @@
 """Command benches for signoff: each runs its own trim search, then its own measurement."""
 
 import math
-import os
 import re
 import sys
 
@@ -11,7 +10,8 @@ from morrow_quad import measure
 from morrow_quad.control import CLOCK_PERIOD, Burst, Plan, compile_logic, logic_lines, stimulus_lines
 from morrow_quad.model import model
 from morrow_quad.search import (BITS, FREQUENCY, SURROUNDINGS, TARGET_DEG, TIMESTEP, Setup, SimulationError,
-                                alter_code, deck, load_override, read_table, search, simulate, wrap_deg)
+                                alter_code, deck, load_override, parameter_override, read_table, search,
+                                simulate, wrap_deg)
 
 AWAKE = ["VPD pd_drive 0 0"]
 PD_FALL = 0.5e-6
@@ -112,11 +112,8 @@ def thd(setup):
     code = search(setup).code
     stop = 2e-6
 
-    # signoff's --at iamp=... lands in the header, ahead of the surroundings' own 20 uA, so it is set
-    # again after them. The search keeps the rated amplitude, as a part is trimmed.
-    circuit = [*AWAKE, *load_override()]
-    if "SIGNOFF_IAMP" in os.environ:
-        circuit.append(f".param iamp={float(os.environ['SIGNOFF_IAMP']):g}")
+    # The search keeps the rated amplitude, as a part is trimmed.
+    circuit = [*AWAKE, *load_override(), *parameter_override("iamp")]
     time, iin, iout = transient(setup, "thd", code, stop, circuit)
     return {"thd_dbc": measure.thd_dbc(time, iout, FREQUENCY, 5, end=stop), "code": code,
             "iin_peak_ua": 1e6 * measure.amplitude(time, iin, FREQUENCY, 5, end=stop),

@@ -235,17 +235,22 @@ def search_control(vdd, temperature=None):
 
 # search
 
-def load_override():
-    """The next stage's input level from signoff's --at load_fraction=..., which lands in the header
-    ahead of the surroundings' own default, so it is set again after them."""
-    text = os.environ.get("SIGNOFF_LOAD_FRACTION")
+def parameter_override(name):
+    """A surroundings parameter from signoff's --at NAME=..., which lands in the header ahead of the
+    surroundings' own default, so it is set again after them."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
     if text is None:
         return []
     try:
-        fraction = float(text)
+        value = float(text)
     except ValueError:
-        raise SimulationError(f"SIGNOFF_LOAD_FRACTION is not a number: {text!r}") from None
-    return [f".param load_fraction={fraction:g}"]
+        raise SimulationError(f"SIGNOFF_{name.upper()} is not a number: {text!r}") from None
+    return [f".param {name}={value:g}"]
+
+
+def load_override():
+    """The next stage's input level, as a fraction of VDD."""
+    return parameter_override("load_fraction")
 
 
 def search(setup, temperature=None):
