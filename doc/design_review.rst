@@ -327,3 +327,9 @@ The changed plan, read once more
      - A rule-script row on the fewest cuts in trim_bank's switch paths and a recorded run with
        resistance extracted, with the layout redrawn in the next stage of the work.
      - Open, with the drawing of the whole macro.
+   * - F6
+     - The datasheet took wake_peak (one PD phase) and the output resistance (load at VDD/2) as
+       bounds, named no trim supply and omitted the THD miss at slow with 11 uA.
+     - users misled
+     - Each statement names its condition.
+     - Datasheet and README.

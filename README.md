@@ -91,7 +91,7 @@ trim search chose at that corner or sample.
 | power-down current at 85 C | at most 2 uA | 0.152 | 0.053 | 0.539 | met |
 | wake-up amplitude error 2 us after PD falls | at most 5 % | below 0.001 | below 0.001 | below 0.001 | met |
 | wake-up crossing error 2 us after PD falls | at most 3 ns | below 0.001 | below 0.001 | below 0.001 | met |
-| largest \|Iout\| from PD falling to READY (own row) | at most 30 uA | 19.4 | 23.9 | 19.6 | met |
+| largest \|Iout\| from PD falling to READY, PD falling at a rising zero crossing of the excitation; other phases give more (own row) | at most 30 uA | 19.4 | 23.9 | 19.6 | met |
 | IIN with PD high and the excitation running (own rows) | -0.1 to 0.6 V | -0.014 to 0.015 | -0.017 to 0.017 | -0.014 to 0.015 | met |
 | largest step between adjacent codes | at most 2.5 deg | 1.79 | 1.70 | 1.69 | met |
 | largest step, 10 mismatch samples at tt | at most 2.5 deg | 1.77 to 1.83 | | | met |

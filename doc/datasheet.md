@@ -87,7 +87,7 @@ quad_ctrl is synthesised logic beside the macro, clocked at 20 MHz.
 | temperature | -40 to 85 C |
 | reference IREF | 10 uA (9 to 11 uA at the slow and fast corners) |
 | excitation at IIN | 20 uA peak sine at 5 MHz |
-| load at IOUT | 1 kOhm to VDD/2 with 0.5 pF; the rows hold with the next stage's input anywhere from 0.3 to 0.7 of VDD (run D) |
+| load at IOUT | 1 kOhm to VDD/2 with 0.5 pF; gain and THD hold with the next stage's input anywhere from 0.3 to 0.7 of VDD (run D), and the output resistance row is met with it at one half of VDD but fails at 0.7 of VDD at tt and fast |
 | quad_ctrl clock | 20 MHz |
 
 Every testbench uses the same surroundings: the excitation through 1 MOhm and 1 pF (a cascoded
@@ -109,9 +109,12 @@ again at each level, at tt, slow and fast:
 | slow | 0.964 to 1.001 | -44.8 to -45.1 dBc |
 | fast | 0.959 to 1.002 | -51.0 to -52.8 dBc |
 
-So the rows hold with the next stage's input anywhere from 0.3 to 0.7 of VDD at the three corners.
-Levels beyond that range were not run. Note that at fast_hot_low (1.08 V and 85 C) IOUT's PMOS
-cascode already runs near Vdsat with the load at one half of VDD (doc/crossings.rst, Headroom).
+So gain and THD hold with the next stage's input anywhere from 0.3 to 0.7 of VDD at the three
+corners. Run D does not measure the output resistance. Its row (stretch) is met with the next
+stage's input at one half of VDD but fails at 0.7 of VDD at tt and fast, where IOUT's PMOS source
+and cascode leave saturation. Levels beyond 0.3 to 0.7 of VDD were not run. Note that at
+fast_hot_low (1.08 V and 85 C) IOUT's PMOS cascode already runs near Vdsat with the load at one
+half of VDD (doc/crossings.rst, Headroom).
 
 ## Electrical characteristics
 
@@ -147,7 +150,7 @@ design.
 | power-down current at 85 C | at most 2 | 0.053 | 0.152 | 0.539 | uA | extracted core | A |
 | amplitude error 2 us after PD falls | at most 5 | | below 0.001 | below 0.001 | % | extracted core | A |
 | zero-crossing error 2 us after PD falls | at most 3 | | below 0.001 | below 0.001 | ns | extracted core | A |
-| largest \|Iout\| from PD falling to READY (own row) | at most 30 | 19.4 | 19.4 | 23.9 | uA | extracted core | A |
+| largest \|Iout\| from PD falling to READY, PD falling at a rising zero crossing of the excitation; other phases give more (own row) | at most 30 | 19.4 | 19.4 | 23.9 | uA | extracted core | A |
 | IIN with PD high and the excitation running (own rows) | -0.1 to 0.6 | -0.017 | -0.014 to 0.015 | 0.017 | V | extracted core | A |
 | largest step between adjacent codes | at most 2.5 | 1.69 | 1.79 | 1.79 | deg | extracted core | A |
 | largest step, 10 mismatch samples at tt | at most 2.5 | 1.77 | | 1.83 | deg | extracted core | A |
@@ -171,6 +174,9 @@ design.
 | setup slack at fast, 5 % derate | at least 0 | 9.52 | | | ns | OpenROAD flow | A |
 | hold slack at slow, 5 % derate | at least 0 | 0.28 | | | ns | OpenROAD flow | A |
 | hold slack at fast, 5 % derate | at least 0 | 0.12 | | | ns | OpenROAD flow | A |
+
+THD fails at the slow corner with the reference at 11 uA (-35.7 dBc, `make crossings`), a miss
+listed as unmet in signoff/pending.
 
 Own rows are limits of ours, added where the design review or the crossing runs found a weak
 spot, and stretch rows gate nothing. The flow times quad_ctrl at its own slow and fast corners in
@@ -201,8 +207,9 @@ schematic, since the deck probes quad_bias's nets):
 IIN and node A rise with VCM while they are tied, so C does not recharge through R and nothing
 reaches IOUT, and the loops settle before the output stage is switched in. From PD falling until
 READY the largest |Iout| is 19.4 uA at tt, 23.9 uA at slow and 19.5 uA at fast, against the 30 uA
-that the next stage accepts (own row wake_peak, run A). Two internal ramps of about 0.9 uA into
-0.7 pF time the ties and EN, so the schedule follows the reference and the corner. The latest
+that the next stage accepts (own row wake_peak, run A). These figures are for PD falling at a
+rising zero crossing of the excitation, and other phases give more. Two internal ramps of about
+0.9 uA into 0.7 pF time the ties and EN, so the schedule follows the reference and the corner. The latest
 release, 1.24 us at slow, leaves 0.76 us before READY, and the wake rows (amplitude and crossings
 2 us after PD falls) read below 0.001 % and 0.001 ns.
 
@@ -266,9 +273,10 @@ give its phase and gain against code, frequency and temperature at each corner.
 
 ## Trim procedure
 
-The code is chosen once per part at test, near 27 C, and kept in fuses or a register that feeds
-quad_ctrl's trim_code. The phase falls monotonically as the code rises, so a binary search finds the
-crossing of -90 degrees in five bursts, and two more pick the nearer of its two codes.
+The code is chosen once per part at test, near 27 C and at the supply that the part will run
+from, because with the code held the phase moves with VDD. It is kept in fuses or a register that
+feeds quad_ctrl's trim_code. The phase falls monotonically as the code rises, so a binary search
+finds the crossing of -90 degrees in five bursts, and two more pick the nearer of its two codes.
 
 ### Access
 
