@@ -436,3 +436,14 @@ VCM string unit     slow, 11 uA, code 3    fast, 1.08 V, 9 uA, code 26
 The remedy is a VCM that does not follow IREF times the rppd string, so that its spread is set by
 what the switches and node A's stack need rather than by the reference and the passives. That is
 left open and stands in signoff/pending.
+
+Co-simulation in a folder with capital letters
+----------------------------------------------
+
+The function and control benches named quad_ctrl's compiled Icarus file by its full path in the
+d_cosim model. ngspice folds that string to lower case, so in a clone under a folder with a capital
+letter Icarus could not open the file and started with no ports. The co-simulation handshake then
+hung at the first time step at tt and fast. The slow run finished with the logic's outputs
+undriven, and the log check failed it on Icarus's message. The file is now named relative to the
+run folder, where ngspice runs, and a name with capitals is refused (``signoff sim
+signoff/morrow_quad.toml function --corner tt`` in such a clone reads -89.44 degrees).

@@ -243,6 +243,14 @@ def test_logic_ports_follow_module_order():
     assert "in_low=0.54 in_high=0.54" in lines[1]
 
 
+def test_logic_names_the_vvp_file_without_its_folder():
+    lines = control.logic_lines(1.2, "/tmp/Run/Corner/quad_ctrl.vvp")
+    assert 'sim_args=["quad_ctrl.vvp"]' in lines[3]
+    assert "Run" not in lines[3]
+    with pytest.raises(SimulationError, match="capital letters"):
+        control.logic_lines(1.2, "/tmp/run/Quad_ctrl.vvp")
+
+
 def test_pwl_line_has_one_ns_edges():
     assert (control.pwl_line("VB", "burst", 1.2, 0, [(1e-6, 1), (2e-6, 1), (3e-6, 0)])
             == "VB burst 0 PWL(0 0 1e-06 0 1.001e-06 1.2 3e-06 1.2 3.001e-06 0)")
