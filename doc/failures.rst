@@ -444,6 +444,7 @@ The function and control benches named quad_ctrl's compiled Icarus file by its f
 d_cosim model. ngspice folds that string to lower case, so in a clone under a folder with a capital
 letter Icarus could not open the file and started with no ports. The co-simulation handshake then
 hung at the first time step at tt and fast. The slow run finished with the logic's outputs
-undriven, and the log check failed it on Icarus's message. The file is now named relative to the
-run folder, where ngspice runs, and a name with capitals is refused (``signoff sim
-signoff/morrow_quad.toml function --corner tt`` in such a clone reads -89.44 degrees).
+undriven, and its log holds Icarus's message, which the log check refuses. The file is now named
+relative to the run folder, where ngspice runs, and a name with capitals is refused. ``signoff sim
+signoff/morrow_quad.toml function --corner tt`` in such a clone, core extracted, reads -89.44
+degrees.

@@ -101,11 +101,12 @@ def logic_lines(vdd, vvp):
     """quad_ctrl from the nodes clk, rst_n, burst and code4..code0 to pd_drive, trim4_drive..trim0_drive and ready.
 
     ngspice folds the d_cosim model's strings to lower case, and a vvp file that it then can't find
-    hangs the co-simulation instead of failing it. So vvp, which must lie in the run folder where
+    can hang the co-simulation instead of failing it. So vvp, which must lie in the run folder where
     ngspice runs, is named without its folder, and a name with capitals is refused.
     """
     library = icarus_library()
-    for name in (str(library), Path(vvp).name):
+    vvp_name = Path(vvp).name
+    for name in (str(library), vvp_name):
         if name != name.lower():
             raise SimulationError(f"{name} has capital letters, which ngspice folds in a d_cosim model")
     bits = list(reversed(range(BITS)))
@@ -120,7 +121,7 @@ def logic_lines(vdd, vvp):
         f".model logic_in adc_bridge in_low={half:g} in_high={half:g} rise_delay={INPUT_DELAY:g} "
         f"fall_delay={INPUT_DELAY:g}",
         f"Alogic [{' '.join(f'd_{name}' for name in inputs)}] [{' '.join(f'd_{name}' for name in outputs)}] logic",
-        f'.model logic d_cosim simulation="{library}" sim_args=["{Path(vvp).name}"] delay={LOGIC_DELAY:g}',
+        f'.model logic d_cosim simulation="{library}" sim_args=["{vvp_name}"] delay={LOGIC_DELAY:g}',
         f"Alogic_out [{' '.join(f'd_{name}' for name in outputs)}] [{' '.join(analog_outputs)}] logic_out",
         f".model logic_out dac_bridge out_low=0 out_high={vdd:g} out_undef={half:g} t_rise={EDGE:g} "
         f"t_fall={EDGE:g}",

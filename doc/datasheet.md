@@ -209,9 +209,9 @@ reaches IOUT, and the loops settle before the output stage is switched in. From 
 READY the largest |Iout| is 19.4 uA at tt, 23.9 uA at slow and 19.5 uA at fast, against the 30 uA
 that the next stage accepts (own row wake_peak, run A). These figures are for PD falling at a
 rising zero crossing of the excitation, and other phases give more. Two internal ramps of about
-0.9 uA into 0.7 pF time the ties and EN, so the schedule follows the reference and the corner. The latest
-release, 1.24 us at slow, leaves 0.76 us before READY, and the wake rows (amplitude and crossings
-2 us after PD falls) read below 0.001 % and 0.001 ns.
+0.9 uA into 0.7 pF time the ties and EN, so the schedule follows the reference and the corner. The
+latest release, 1.24 us at slow, leaves 0.76 us before READY, and the wake rows (amplitude and
+crossings 2 us after PD falls) read below 0.001 % and 0.001 ns.
 
 quad_ctrl runs the burst from one request level:
 
