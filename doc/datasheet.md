@@ -175,8 +175,8 @@ design.
 | hold slack at slow, 5 % derate | at least 0 | 0.28 | | | ns | OpenROAD flow | A |
 | hold slack at fast, 5 % derate | at least 0 | 0.12 | | | ns | OpenROAD flow | A |
 
-THD fails at the slow corner with the reference at 11 uA (-35.7 dBc, `make crossings`), a miss
-listed as unmet in signoff/pending.
+THD fails at the slow corner with the reference at 11 uA (-35.7 dBc, `make crossings`, extracted
+core), a miss listed as unmet in signoff/pending.
 
 Own rows are limits of ours, added where the design review or the crossing runs found a weak
 spot, and stretch rows gate nothing. The flow times quad_ctrl at its own slow and fast corners in
